@@ -1,0 +1,31 @@
+CONFIG := signoff/efuse_read.toml
+CORNER ?= tt
+PYTHON ?= python3
+BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low trip_high offset
+
+.PHONY: setup generate $(BENCHES) signoff size test check
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# GENERATED NETLISTS AND DECKS
+generate:
+	$(PYTHON) scripts/make_fuse_array.py
+	$(PYTHON) scripts/make_benches.py
+
+# ONE BENCH AT ONE CORNER, e.g. make read CORNER=ss_cold
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# WHOLE SIGN-OFF OF EVERY CONFIGURATION
+signoff:
+	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done
+
+# SCHEMATIC STAGE OF THE SIZER
+size:
+	$(PYTHON) sizing/size.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test signoff
