@@ -6,7 +6,7 @@ BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low tr
 .PHONY: setup generate $(BENCHES) signoff size test check
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # GENERATED NETLISTS AND DECKS
 generate:
