@@ -37,8 +37,9 @@ Figures in the last column are schematic, from the runs named there.
        kicks its shared gate.
      - misses fuse_voltage
      - 4 pF MIM decoupling on the clamp gate, fed through the 18.5 kOhm clamp-gate resistor. The
-       kick is some 10 to 20 mV. At sf_hot and tt the largest fuse voltage comes from this
-       change and stays under 0.6 V.
+       kick is some 10 to 20 mV in plain-ngspice checks without the kit's start-up settings. There, at
+       sf_hot and tt, the largest fuse voltage came from this change. The CI run holds it under 0.6 V
+       at every corner.
      - fuse_voltage, whose sequence has intact-to-open and open-to-intact column changes.
    * - R4
      - ss_cold, first strobe 100 ns after RDEN. The mirror gates are pulled from VDD by 10 uA alone
@@ -66,7 +67,8 @@ Figures in the last column are schematic, from the runs named there.
        benches.
      - risk to the CI limit
      - A trip search changes the fuse with alter, which keeps the parsed circuit, so it takes about
-       5 s of CPU at tt, where a reset before every step took about 26 s. Searches start at the nominal trip plus or minus 5 sigma and
+       3.4 s of CPU at tt (signoff's deck), where a reset before every step took about 26 s in a
+       plain-ngspice check. Searches start at the nominal trip plus or minus 5 sigma and
        end in 8 steps. The planted fault reruns fuse_voltage, a 5-run row.
      - CI wall time, recorded with each landing.
    * - R8

@@ -251,6 +251,69 @@ ACCESS_READS = [(0, "normal"), (21, "normal"), (42, "normal"), (63, "high"), (0,
                 (21, "low"), (42, "low"), (63, "normal"), (0, "normal")]
 
 
+def indent(text, lead):
+    return "\n".join(lead + line for line in text.split("\n"))
+
+
+def wake_up_block(node, rden_time, settled=100e-9):
+    """ngspice lines: t_en_ns, RDEN rising to the last time node is off its level at the first strobe by 1%.
+
+    The level is taken 5 ns before the first strobe. A node that never rises, or that is still off
+    by 1% within the last 100 ns before that, fails the run: the figure could not exceed the strobe
+    time otherwise, and would pass its limit without having measured a settled node."""
+    return f"""* wake-up: RDEN to {node} within 1% of its level at the first strobe
+let settle_end = strobe[0] - 5e-9
+let at_end = vecmax((time lt settle_end) * index_all)
+let final = {node}[at_end]
+if final lt 0.05
+  echo "wake-up not measured: {node} never rose"
+  quit 1
+end
+let off = (abs({node} - final) gt 0.01 * abs(final)) * (time lt settle_end)
+let last_off = vecmax(off * index_all)
+if time[last_off] gt settle_end - {settled:g}
+  echo "wake-up not measured: {node} still moving within {settled * 1e9:g} ns of the first strobe"
+  quit 1
+end
+let t_en_ns = (time[last_off] - {eng(rden_time)}) * 1e9
+echo "t_en_ns = $&t_en_ns"
+"""
+
+
+def clock_to_dout_block(window=40e-9):
+    """ngspice lines: t_cq_ns, the worst delay over the target reads from CLK rising through half
+    supply to DOUT reaching its expected side of half supply. A read whose DOUT never gets there
+    within the window fails the run."""
+    return f"""let index_all = vector(length(time))
+let half = supply / 2
+let t_cq = 0
+let target = 0
+while target lt length(targets)
+  let read = targets[target]
+  let edge = strobe[read]
+  let after = (time gt edge) * (time lt edge + {window:g})
+  let clk_high = (v(clk) gt half) * after
+  let want = expect[read]
+  let dout_there = after * ((want * (v(dout) gt half)) + ((1 - want) * (v(dout) lt half)))
+  if vecmax(clk_high) = 0
+    echo "clock-to-DOUT not measured: no CLK edge after read $&read"
+    quit 1
+  end
+  if vecmax(dout_there) = 0
+    echo "clock-to-DOUT not measured: DOUT of read $&read not right within {window * 1e9:g} ns"
+    quit 1
+  end
+  let first_clk = length(time) - vecmax(clk_high * (length(time) - index_all))
+  let first_dout = length(time) - vecmax(dout_there * (length(time) - index_all))
+  let delay = time[first_dout] - time[first_clk]
+  if delay gt t_cq
+    let t_cq = delay
+  end
+  let target = target + 1
+end
+let t_cq_ns = t_cq * 1e9"""
+
+
 def access_deck():
     strobes = [T_RDEN + T_EN + k * ACCESS_PERIOD for k in range(len(ACCESS_READS))]
     values = []
@@ -324,14 +387,7 @@ while stage lt 10
       echo "search did not bracket: reads fail even with $&slow s of setup"
       quit 1
     end
-    * wake-up from RDEN to SNR within 1 % of its level at the first strobe
-    let settle_end = strobe[0] - 5e-9
-    let at_end = vecmax((time lt settle_end) * index_all)
-    let final = v(xdut.snr)[at_end]
-    let off = (abs(v(xdut.snr) - final) gt 0.01 * abs(final)) * (time lt settle_end)
-    let last_off = vecmax(off * index_all)
-    let t_en_ns = (time[last_off] - {eng(T_RDEN)}) * 1e9
-    echo "t_en_ns = $&t_en_ns"
+{indent(wake_up_block('v(xdut.snr)', T_RDEN), '    ')}
   end
   if stage = 1
     let passed_fast = good
@@ -354,26 +410,7 @@ end
 alterparam setup = $&slow
 reset
 tran 0.1n {eng(stop)} 0 0.5n
-let index_all = vector(length(time))
-let half = supply / 2
-let t_cq = 0
-let target = 0
-while target lt length(targets)
-  let read = targets[target]
-  let edge = strobe[read]
-  let after = (time gt edge) * (time lt edge + 40e-9)
-  let clk_high = (v(clk) gt half) * after
-  let want = expect[read]
-  let dout_there = after * ((want * (v(dout) gt half)) + ((1 - want) * (v(dout) lt half)))
-  let first_clk = length(time) - vecmax(clk_high * (length(time) - index_all))
-  let first_dout = length(time) - vecmax(dout_there * (length(time) - index_all))
-  let delay = time[first_dout] - time[first_clk]
-  if delay gt t_cq
-    let t_cq = delay
-  end
-  let target = target + 1
-end
-let t_cq_ns = t_cq * 1e9
+{clock_to_dout_block()}
 let t_as_ns = slow * 1e9
 let t_access_ns = t_as_ns + t_cq_ns
 echo "t_as_ns = $&t_as_ns"

@@ -10,6 +10,6 @@ let after the first analysis belongs to that analysis's plot, so after the next 
 is gone. The trip search had passed only because the values it happened to keep were right.
 
 Fix. Every comparison in the decks is written with lt and gt, and every vector that a loop keeps
-is made before the first analysis, in the const plot. The count of correct bits and the gain
-measurement have ngspice tests on waveforms with known answers (tests/test_read_count.py and
-tests/test_gain.py).
+is made before the first analysis, in the const plot. The count of correct bits, the gain, the wake-up time and the clock-to-DOUT delay have ngspice
+tests on waveforms with known answers. The wake-up and clock-to-DOUT measurements also stop the run
+when the node never settles or DOUT never arrives, so they can't print a figure that was not measured.

@@ -1,0 +1,102 @@
+"""The access bench's wake-up and clock-to-DOUT measurements, run in ngspice on waveforms with known answers."""
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import make_benches  # noqa: E402
+from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run(tmp_path, circuit, control, names):
+    deck = f"""access measurement test
+{circuit}
+.csparam supply=1.8
+.control
+{control}
+.endc
+.end
+"""
+    path = tmp_path / "measure.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SimulationFailed(f"ngspice exited {result.returncode}: {log[-300:]}")
+    return parse_figures(log, names)
+
+
+# WAKE-UP
+def wake_up(tmp_path, node_wave):
+    circuit = f"Vsnr snr 0 {node_wave}\nRsnr snr 0 1k"
+    control = "\n".join(["tran 1n 1.2u 0 1n", "compose strobe values 1.01e-06 1.21e-06",
+                         "let index_all = vector(length(time))", make_benches.wake_up_block("v(snr)", 10e-9)])
+    return run(tmp_path, circuit, control, ["t_en_ns"])["t_en_ns"]
+
+
+def test_wake_up_of_a_linear_ramp(tmp_path):
+    # 0 to 0.4 V from 10 ns to 410 ns: within 1% of 0.4 V from 406 ns, 396 ns after RDEN
+    assert wake_up(tmp_path, "pwl(0 0 10n 0 410n 0.4)") == pytest.approx(396, abs=2)
+
+
+def test_wake_up_of_a_ramp_twice_as_long(tmp_path):
+    assert wake_up(tmp_path, "pwl(0 0 10n 0 810n 0.4)") == pytest.approx(792, abs=2)
+
+
+def test_wake_up_ignores_a_later_move_after_the_first_strobe(tmp_path):
+    assert wake_up(tmp_path, "pwl(0 0 10n 0 410n 0.4 1.05u 0.4 1.06u 0.2)") == pytest.approx(396, abs=2)
+
+
+def test_node_still_moving_at_the_first_strobe_fails(tmp_path):
+    with pytest.raises(SimulationFailed):
+        wake_up(tmp_path, "pwl(0 0 10n 0 1.0u 0.4)")
+
+
+def test_node_that_never_rises_fails(tmp_path):
+    with pytest.raises(SimulationFailed):
+        wake_up(tmp_path, "pwl(0 0 1.2u 0)")
+
+
+# CLOCK TO DOUT
+STROBES = [100e-9, 200e-9, 300e-9]
+
+
+def clock_to_dout(tmp_path, delays, expected=(1, 0, 1), dout_levels=(1, 0, 1)):
+    """CLK rises (200 ps edge) at each strobe; DOUT moves to dout_levels[k] delays[k] after strobe k."""
+    clock = ["0 0"]
+    for strobe in STROBES:
+        clock += [f"{strobe:g} 0", f"{strobe + 0.2e-9:g} 1.8", f"{strobe + 50e-9:g} 1.8", f"{strobe + 50.2e-9:g} 0"]
+    dout, level = ["0 0"], 0
+    for strobe, delay, new in zip(STROBES, delays, dout_levels):
+        time = strobe + 0.1e-9 + delay
+        dout += [f"{time:g} {level * 1.8}", f"{time + 0.1e-9:g} {new * 1.8}"]
+        level = new
+    circuit = f"Vclk clk 0 pwl({' '.join(clock)})\nVdout dout 0 pwl({' '.join(dout)})"
+    control = "\n".join([
+        "tran 0.05n 400n 0 0.05n",
+        f"compose strobe values {' '.join(f'{s:g}' for s in STROBES)}",
+        f"compose expect values {' '.join(str(e) for e in expected)}",
+        "compose targets values 1 2",
+        make_benches.clock_to_dout_block(),
+        'echo "t_cq_ns = $&t_cq_ns"'])
+    return run(tmp_path, circuit, control, ["t_cq_ns"])["t_cq_ns"]
+
+
+def test_worst_clock_to_dout_in_both_orders(tmp_path):
+    assert clock_to_dout(tmp_path, [1e-9, 3e-9, 7e-9]) == pytest.approx(7, abs=0.2)
+    assert clock_to_dout(tmp_path, [1e-9, 7e-9, 3e-9]) == pytest.approx(7, abs=0.2)
+
+
+def test_first_read_is_not_a_target(tmp_path):
+    assert clock_to_dout(tmp_path, [20e-9, 2e-9, 2e-9]) == pytest.approx(2, abs=0.2)
+
+
+def test_dout_that_never_arrives_fails(tmp_path):
+    # read 2 should be 1 but DOUT stays 0
+    with pytest.raises(SimulationFailed):
+        clock_to_dout(tmp_path, [1e-9, 3e-9, 7e-9], dout_levels=(1, 0, 0))
