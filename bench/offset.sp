@@ -34,7 +34,7 @@ Cinn INN 0 50f
 
 * CONTROL AND BIAS, WITH THE SENSE NODES ON 2 KOHM LOADS
 Xcontrol VDD 0 RDEN CLK MARGIN0 MARGIN1 EN ENB CLKI SEL_LO SEL_NOM SEL_HI read_control
-Xbias VDD 0 IBIAS EN ENB SNF SNR VBP VBPC bias_mirror
+Xbias VDD 0 IBIAS EN ENB SEL_HI SNF SNR VBP VBPC bias_mirror
 Rsnf SNF 0 2k
 Rsnr SNR 0 2k
 

@@ -1,8 +1,8 @@
-.subckt bias_mirror VDD VSS IBIAS EN ENB SNF SNR VBP VBPC
+.subckt bias_mirror VDD VSS IBIAS EN ENB SEL_HI SNF SNR VBP VBPC
 
 * INPUT BRANCH
 * The mirror unit is pfet_01v8 w=4 l=1 at 5 uA, its length from the sizer. Every mirror and
-* cascode device is a whole number of these fingers, so the 2:30 ratio is a finger count.
+* cascode device is a whole number of these fingers, so each ratio is a finger count.
 XMin VBP_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2 units, 10 uA in
 XMinc VBP VBPC VBP_S VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; cascode, same density as the mirror
 XMbias_tn VBP EN IBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the IBIAS pin in standby
@@ -18,28 +18,43 @@ XMcas VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.5
 XMcas_n VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, copy of the NMOS reference
 
 * READ BRANCHES
-XMfuse FUSE_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=18.56 as=18.56 pd=137.3 ps=137.3 ; 30 units, 150 uA
-XMfusec FUSE_D VBPC FUSE_S VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=18.56 as=18.56 pd=137.3 ps=137.3 ; cascode
-XMref REF_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=18.56 as=18.56 pd=137.3 ps=137.3 ; 30 units, matches the fuse branch
-XMrefc REF_D VBPC REF_S VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=18.56 as=18.56 pd=137.3 ps=137.3 ; cascode
+* 200 uA a branch against a 102 uA bleed keeps the clamp current within 2:1 from the trip to an
+* open fuse, which bounds the clamp's VGS swing and so the open-fuse voltage.
+XMfuse FUSE_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; 40 units, 200 uA
+XMfusec FUSE_D VBPC FUSE_S VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; cascode
+XMref REF_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; 40 units, matches the fuse branch
+XMrefc REF_D VBPC REF_S VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; cascode
 
 * CLAMPS
-XMclampf FUSE_D VCLAMP SNF VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; wide for a small VGS swing from 150 to 50 uA, size from the sizer
-XMclampr REF_D VCLAMP SNR VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; matches the fuse clamp
+XMclampf FUSE_D VCLAMP SNF VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=19.72 as=19.72 pd=145.9 ps=145.9 ; near weak inversion, small VGS swing from 200 to 102 uA
+XMclampr REF_D VCLAMP SNR VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=19.72 as=19.72 pd=145.9 ps=145.9 ; matches the fuse clamp
 
 * BLEEDS
-XMbleedf SNF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.58 ps=22.58 ; 9x the reference, 51 uA keeps the clamp on with an open fuse
-XMbleedr SNR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.58 ps=22.58 ; matches the fuse bleed
+XMbleedf SNF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 18 units, 102 uA, 98 uA reach the fuse
+XMbleedr SNR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; matches the fuse bleed
+
+* MARGIN-HIGH CENTRING
+* One and a half more bleed units on the reference side at margin-high take the reference current
+* to about 0.91 of the fuse current. That centres the margin-high trip in its 3 to 5 kOhm window,
+* because the 4 kOhm tap with its switches spans 3.8 to 5.1 kOhm over the res corners and temperature.
+XMcentre_sw SNR SEL_HI CENTRE_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, on only at margin-high
+XMcentre CENTRE_D VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 bleed units, 8.5 uA
 
 * CLAMP GATE
-* VCLAMP = VGS of a replica at the clamp's density + 25 uA x Rclamp. The replica's source sits
-* near the sense level, so its body effect matches the clamps', and Rclamp is the same poly as
-* the reference taps, so the ceiling follows the res corner.
+* VCLAMP = VGS of a replica at the clamp's density + 25 uA x (a quarter-size copy of the reference
+* path's switches + Rclamp). The replica stack follows the margin-high reference path through the
+* res corner, the switch resistance and temperature, so the ceiling stays a fixed step above the
+* margin-high sense level while the open-fuse voltage stays under 0.6 V.
 XMclampb CLB_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 5 units, 25 uA
 XMclampbc VCLAMP VBPC CLB_S VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; cascode
-XMreplica VCLAMP VCLAMP REP_S VSS sky130_fd_pr__nfet_01v8 w=5.333 l=0.5 ad=1.547 as=1.547 pd=11.25 ps=11.25 ; 1/6 of a clamp at 1/6 of its current
-XRclamp REP_S VSS sky130_fd_pr__res_generic_po w=1 l=362.6 ; 18.5 kOhm, puts the ceiling above the margin-high level
-XCclamp VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF, a column change moves VCLAMP by about 10 mV
+XMreplica VCLAMP VCLAMP REP_S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 1/8 of a clamp at 1/8 of its current
+XMrep_sn REP_S VDD REP_1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of a select TG
+XMrep_sp REP_S VSS REP_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a select TG
+XMrep_cn REP_1 VDD REP_2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of a column TG
+XMrep_cp REP_1 VSS REP_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a column TG
+XMrep_acc REP_2 VDD REP_3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of an access NMOS
+XRclamp REP_3 VSS sky130_fd_pr__res_generic_po w=2 l=680 ; 16.9 kOhm, 4.2 times the high tap, ceiling 5 to 10% above its level
+XCclamp VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=64 l=64 ; 8 pF, holds VCLAMP against the wide clamps' gate kick at a column change
 
 * STANDBY
 XMoff_vbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror off

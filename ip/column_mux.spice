@@ -82,8 +82,8 @@ XPHI3IN pre_hi3 pre_hi3_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 XPHI3IP pre_hi3 pre_hi3_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak rise, slow select
 
 * COMMON TG
-XTCN snf_mux VDD SNF VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the reference select TG
-XTCP snf_mux VSS SNF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the reference select TG
+XTCN snf_mux VDD SNF VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the reference select TG
+XTCP snf_mux VSS SNF VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the reference select TG
 Cwire_snf_mux snf_mux VSS 20f ; estimated wire load
 
 * COLUMN 0
@@ -96,8 +96,8 @@ XSEL0P sel0 col0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel0 sel0 VSS 10f ; estimated wire load
 XSELB0N sel0_b sel0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB0P sel0_b sel0 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN0 BL0 sel0 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP0 BL0 sel0_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN0 BL0 sel0 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP0 BL0 sel0_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl0 BL0 VSS 30f ; estimated wire load
 
 * COLUMN 1
@@ -110,8 +110,8 @@ XSEL1P sel1 col1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel1 sel1 VSS 10f ; estimated wire load
 XSELB1N sel1_b sel1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB1P sel1_b sel1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN1 BL1 sel1 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP1 BL1 sel1_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN1 BL1 sel1 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP1 BL1 sel1_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl1 BL1 VSS 30f ; estimated wire load
 
 * COLUMN 2
@@ -124,8 +124,8 @@ XSEL2P sel2 col2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel2 sel2 VSS 10f ; estimated wire load
 XSELB2N sel2_b sel2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB2P sel2_b sel2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN2 BL2 sel2 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP2 BL2 sel2_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN2 BL2 sel2 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP2 BL2 sel2_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl2 BL2 VSS 30f ; estimated wire load
 
 * COLUMN 3
@@ -138,8 +138,8 @@ XSEL3P sel3 col3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel3 sel3 VSS 10f ; estimated wire load
 XSELB3N sel3_b sel3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB3P sel3_b sel3 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN3 BL3 sel3 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP3 BL3 sel3_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN3 BL3 sel3 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP3 BL3 sel3_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl3 BL3 VSS 30f ; estimated wire load
 
 * COLUMN 4
@@ -152,8 +152,8 @@ XSEL4P sel4 col4_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel4 sel4 VSS 10f ; estimated wire load
 XSELB4N sel4_b sel4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB4P sel4_b sel4 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN4 BL4 sel4 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP4 BL4 sel4_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN4 BL4 sel4 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP4 BL4 sel4_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl4 BL4 VSS 30f ; estimated wire load
 
 * COLUMN 5
@@ -166,8 +166,8 @@ XSEL5P sel5 col5_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel5 sel5 VSS 10f ; estimated wire load
 XSELB5N sel5_b sel5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB5P sel5_b sel5 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN5 BL5 sel5 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP5 BL5 sel5_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN5 BL5 sel5 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP5 BL5 sel5_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl5 BL5 VSS 30f ; estimated wire load
 
 * COLUMN 6
@@ -180,8 +180,8 @@ XSEL6P sel6 col6_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel6 sel6 VSS 10f ; estimated wire load
 XSELB6N sel6_b sel6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB6P sel6_b sel6 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN6 BL6 sel6 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP6 BL6 sel6_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN6 BL6 sel6 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP6 BL6 sel6_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl6 BL6 VSS 30f ; estimated wire load
 
 * COLUMN 7
@@ -194,8 +194,8 @@ XSEL7P sel7 col7_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel7 sel7 VSS 10f ; estimated wire load
 XSELB7N sel7_b sel7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB7P sel7_b sel7 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN7 BL7 sel7 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP7 BL7 sel7_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN7 BL7 sel7 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP7 BL7 sel7_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl7 BL7 VSS 30f ; estimated wire load
 
 * COLUMN 8
@@ -208,8 +208,8 @@ XSEL8P sel8 col8_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel8 sel8 VSS 10f ; estimated wire load
 XSELB8N sel8_b sel8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB8P sel8_b sel8 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN8 BL8 sel8 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP8 BL8 sel8_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN8 BL8 sel8 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP8 BL8 sel8_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl8 BL8 VSS 30f ; estimated wire load
 
 * COLUMN 9
@@ -222,8 +222,8 @@ XSEL9P sel9 col9_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.43
 Cwire_sel9 sel9 VSS 10f ; estimated wire load
 XSELB9N sel9_b sel9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB9P sel9_b sel9 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN9 BL9 sel9 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP9 BL9 sel9_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN9 BL9 sel9 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP9 BL9 sel9_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl9 BL9 VSS 30f ; estimated wire load
 
 * COLUMN 10
@@ -236,8 +236,8 @@ XSEL10P sel10 col10_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0
 Cwire_sel10 sel10 VSS 10f ; estimated wire load
 XSELB10N sel10_b sel10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB10P sel10_b sel10 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN10 BL10 sel10 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP10 BL10 sel10_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN10 BL10 sel10 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP10 BL10 sel10_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl10 BL10 VSS 30f ; estimated wire load
 
 * COLUMN 11
@@ -250,8 +250,8 @@ XSEL11P sel11 col11_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0
 Cwire_sel11 sel11 VSS 10f ; estimated wire load
 XSELB11N sel11_b sel11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB11P sel11_b sel11 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN11 BL11 sel11 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP11 BL11 sel11_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN11 BL11 sel11 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP11 BL11 sel11_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl11 BL11 VSS 30f ; estimated wire load
 
 * COLUMN 12
@@ -264,8 +264,8 @@ XSEL12P sel12 col12_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0
 Cwire_sel12 sel12 VSS 10f ; estimated wire load
 XSELB12N sel12_b sel12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB12P sel12_b sel12 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN12 BL12 sel12 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP12 BL12 sel12_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN12 BL12 sel12 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP12 BL12 sel12_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl12 BL12 VSS 30f ; estimated wire load
 
 * COLUMN 13
@@ -278,8 +278,8 @@ XSEL13P sel13 col13_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0
 Cwire_sel13 sel13 VSS 10f ; estimated wire load
 XSELB13N sel13_b sel13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB13P sel13_b sel13 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN13 BL13 sel13 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP13 BL13 sel13_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN13 BL13 sel13 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP13 BL13 sel13_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl13 BL13 VSS 30f ; estimated wire load
 
 * COLUMN 14
@@ -292,8 +292,8 @@ XSEL14P sel14 col14_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0
 Cwire_sel14 sel14 VSS 10f ; estimated wire load
 XSELB14N sel14_b sel14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB14P sel14_b sel14 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN14 BL14 sel14 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP14 BL14 sel14_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN14 BL14 sel14 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP14 BL14 sel14_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl14 BL14 VSS 30f ; estimated wire load
 
 * COLUMN 15
@@ -306,8 +306,8 @@ XSEL15P sel15 col15_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0
 Cwire_sel15 sel15 VSS 10f ; estimated wire load
 XSELB15N sel15_b sel15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
 XSELB15P sel15_b sel15 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
-XTN15 BL15 sel15 snf_mux VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the replica column TG
-XTP15 BL15 sel15_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the replica column TG
+XTN15 BL15 sel15 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
+XTP15 BL15 sel15_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl15 BL15 VSS 30f ; estimated wire load
 
 .ends column_mux

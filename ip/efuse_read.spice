@@ -10,7 +10,7 @@
 Xcontrol VDD VSS RDEN CLK MARGIN0 MARGIN1 EN ENB CLKI SEL_LO SEL_NOM SEL_HI read_control
 
 * SENSE CORE
-Xbias VDD VSS IBIAS EN ENB SNF SNR VBP VBPC bias_mirror
+Xbias VDD VSS IBIAS EN ENB SEL_HI SNF SNR VBP VBPC bias_mirror
 Xref VDD VSS SNR SEL_LO SEL_NOM SEL_HI ref_select
 Xpreamp VDD VSS SNF SNR OUTP OUTN VBP EN preamp
 Xlatch VDD VSS CLKI OUTP OUTN DOUT sense_latch

@@ -550,7 +550,7 @@ Renb drive_enb ENB {R_SOURCE}
 * BIAS SINK, 10 UA WITH FINITE OUTPUT RESISTANCE, AND THE SENSE NODES ON 2 KOHM LOADS
 Ibias IBIAS 0 10u
 Rbias_out IBIAS 0 20Meg
-Xbias VDD 0 IBIAS EN ENB SNF SNR VBP VBPC bias_mirror
+Xbias VDD 0 IBIAS EN ENB 0 SNF SNR VBP VBPC bias_mirror
 Rsnf SNF 0 2k
 Rsnr SNR 0 2k
 
@@ -575,19 +575,21 @@ set num_threads=1
 
 
 # TRIP SEARCHES ON THE CORE WITH ONE COLUMN PATH
+# (setting, tap in Ohm, halvings); the search spans 0.4 to 2.5 times the tap, wider than the
+# limits on both sides, and the halvings keep the step near 4 Ohm (1 Ohm at margin-low)
 TRIPS = {
-    "trip_normal": ("normal", 2000, 200),
-    "trip_low": ("low", 500, 50),
-    "trip_high": ("high", 4000, 200),
+    "trip_normal": ("normal", 2000, 10),
+    "trip_low": ("low", 500, 10),
+    "trip_high": ("high", 4000, 11),
 }
 TRIP_STROBE = 5e-9
 TRIP_STOP = 15e-9
 
 
 def trip_deck(name):
-    margin, nominal, sigma = TRIPS[name]
+    margin, nominal, halvings = TRIPS[name]
     code = MARGIN_CODES[margin]
-    low, high = nominal - 5 * sigma, nominal + 5 * sigma
+    low, high = 0.4 * nominal, 2.5 * nominal
     pins = {
         "RDEN": pwl([], 1),
         "CLK": pwl([(TRIP_STROBE, 1)], 0),
@@ -609,7 +611,7 @@ Rbias_out IBIAS 0 20Meg
 
 * CORE, COLUMN 0 OF ROW 0 SELECTED
 Xcontrol VDD 0 RDEN CLK MARGIN0 MARGIN1 EN ENB CLKI SEL_LO SEL_NOM SEL_HI read_control
-Xbias VDD 0 IBIAS EN ENB SNF SNR VBP VBPC bias_mirror
+Xbias VDD 0 IBIAS EN ENB SEL_HI SNF SNR VBP VBPC bias_mirror
 Xref VDD 0 SNR SEL_LO SEL_NOM SEL_HI ref_select
 Xpreamp VDD 0 SNF SNR OUTP OUTN VBP EN preamp
 Xlatch VDD 0 CLKI OUTP OUTN DOUT sense_latch
@@ -628,8 +630,8 @@ Xload DOUT 0 0 VLOAD VLOAD dout_load sky130_fd_sc_hd__inv_1
 .csparam supply={{vdd}}
 .control
 set num_threads=1
-let low = {low}
-let high = {high}
+let low = {low:g}
+let high = {high:g}
 * loop vectors live in the const plot, so every tran keeps them
 let middle = 0
 let step = 0
@@ -643,28 +645,40 @@ let decision_low = v(dout)[length(time) - 1] gt supply / 2
 alter rfuse = $&high
 tran 0.1n {eng(TRIP_STOP)} 0 0.5n
 let decision_high = v(dout)[length(time) - 1] gt supply / 2
-if decision_low = 1
-  echo "search did not bracket: {low} Ohm reads blown"
-  quit 1
-end
-if decision_high = 0
-  echo "search did not bracket: {high} Ohm reads intact"
+if decision_low > decision_high
+  echo "reads inverted: {low:g} Ohm reads blown and {high:g} Ohm intact"
   quit 1
 end
 
-* 8 HALVINGS
-while step lt 8
-  let middle = (low + high) / 2
-  alter rfuse = $&middle
-  tran 0.1n {eng(TRIP_STOP)} 0 0.5n
-  if v(dout)[length(time) - 1] gt supply / 2
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
+* a trip outside the range prints the range's edge, which lies beyond the limit on that side
+let trip_ohm = 0
+let searching = 1
+if decision_low = 1
+  echo "trip below the search range: {low:g} Ohm reads blown"
+  let trip_ohm = low
+  let searching = 0
 end
-let trip_ohm = (low + high) / 2
+if decision_high = 0
+  echo "trip above the search range: {high:g} Ohm reads intact"
+  let trip_ohm = high
+  let searching = 0
+end
+
+* HALVINGS
+if searching = 1
+  while step lt {halvings}
+    let middle = (low + high) / 2
+    alter rfuse = $&middle
+    tran 0.1n {eng(TRIP_STOP)} 0 0.5n
+    if v(dout)[length(time) - 1] gt supply / 2
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let trip_ohm = (low + high) / 2
+end
 echo "trip_ohm = $&trip_ohm"
 .endc
 .end

@@ -4,7 +4,8 @@ from pathlib import Path
 
 ROWS = 4
 COLUMNS = 16
-WIDTH = 16.0
+WIDTH = 32.0
+FINGERS = 4
 LENGTH = 0.15
 
 OUTPUT = Path(__file__).resolve().parent.parent / "ip" / "fuse_array.spice"
@@ -27,10 +28,12 @@ def port_lines():
 
 def device_line(row, column):
     bit = COLUMNS * row + column
-    area = number(0.29 * WIDTH)
-    perimeter = number(2 * (WIDTH + 0.29))
+    # shared diffusion: fingers // 2 + 1 strips, each 0.29 um long
+    finger, strips = WIDTH / FINGERS, FINGERS // 2 + 1
+    area = number(0.29 * finger * strips)
+    perimeter = number(2 * (finger + 0.29) * strips)
     return (f"XACC{bit} BL{column} WL{row} FUSE{bit} VSS sky130_fd_pr__nfet_01v8 "
-            f"w={number(WIDTH)} l={number(LENGTH)} ad={area} as={area} pd={perimeter} ps={perimeter}"
+            f"w={number(WIDTH)} nf={FINGERS} l={number(LENGTH)} ad={area} as={area} pd={perimeter} ps={perimeter}"
             " ; same as the replica access NMOS")
 
 
