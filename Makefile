@@ -1,9 +1,9 @@
 CONFIG := signoff/efuse_read.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low trip_high offset
+BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low trip_high offset preamp_gain column_bbm
 
-.PHONY: setup generate $(BENCHES) signoff size test check
+.PHONY: setup generate $(BENCHES) signoff size test check layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,7 +18,7 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # WHOLE SIGN-OFF OF EVERY CONFIGURATION
-signoff:
+signoff: layout
 	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done
 
 # SCHEMATIC STAGE OF THE SIZER
@@ -29,3 +29,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: test signoff
+
+# DRAWN CORE
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl

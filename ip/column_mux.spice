@@ -91,11 +91,11 @@ XCOL0N1 col0_b pre_lo0 col0_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL0N2 col0_s1 pre_hi0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL0P1 col0_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL0P2 col0_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL0N sel0 col0_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL0P sel0 col0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL0N sel0 col0_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL0P sel0 col0_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel0 sel0 VSS 10f ; estimated wire load
-XSELB0N sel0_b sel0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB0P sel0_b sel0 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB0N sel0_b sel0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB0P sel0_b sel0 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN0 BL0 sel0 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP0 BL0 sel0_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl0 BL0 VSS 30f ; estimated wire load
@@ -105,11 +105,11 @@ XCOL1N1 col1_b pre_lo1 col1_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL1N2 col1_s1 pre_hi0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL1P1 col1_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL1P2 col1_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL1N sel1 col1_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL1P sel1 col1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL1N sel1 col1_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL1P sel1 col1_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel1 sel1 VSS 10f ; estimated wire load
-XSELB1N sel1_b sel1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB1P sel1_b sel1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB1N sel1_b sel1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB1P sel1_b sel1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN1 BL1 sel1 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP1 BL1 sel1_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl1 BL1 VSS 30f ; estimated wire load
@@ -119,11 +119,11 @@ XCOL2N1 col2_b pre_lo2 col2_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL2N2 col2_s1 pre_hi0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL2P1 col2_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL2P2 col2_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL2N sel2 col2_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL2P sel2 col2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL2N sel2 col2_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL2P sel2 col2_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel2 sel2 VSS 10f ; estimated wire load
-XSELB2N sel2_b sel2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB2P sel2_b sel2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB2N sel2_b sel2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB2P sel2_b sel2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN2 BL2 sel2 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP2 BL2 sel2_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl2 BL2 VSS 30f ; estimated wire load
@@ -133,11 +133,11 @@ XCOL3N1 col3_b pre_lo3 col3_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL3N2 col3_s1 pre_hi0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL3P1 col3_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL3P2 col3_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL3N sel3 col3_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL3P sel3 col3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL3N sel3 col3_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL3P sel3 col3_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel3 sel3 VSS 10f ; estimated wire load
-XSELB3N sel3_b sel3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB3P sel3_b sel3 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB3N sel3_b sel3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB3P sel3_b sel3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN3 BL3 sel3 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP3 BL3 sel3_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl3 BL3 VSS 30f ; estimated wire load
@@ -147,11 +147,11 @@ XCOL4N1 col4_b pre_lo0 col4_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL4N2 col4_s1 pre_hi1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL4P1 col4_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL4P2 col4_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL4N sel4 col4_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL4P sel4 col4_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL4N sel4 col4_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL4P sel4 col4_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel4 sel4 VSS 10f ; estimated wire load
-XSELB4N sel4_b sel4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB4P sel4_b sel4 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB4N sel4_b sel4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB4P sel4_b sel4 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN4 BL4 sel4 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP4 BL4 sel4_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl4 BL4 VSS 30f ; estimated wire load
@@ -161,11 +161,11 @@ XCOL5N1 col5_b pre_lo1 col5_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL5N2 col5_s1 pre_hi1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL5P1 col5_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL5P2 col5_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL5N sel5 col5_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL5P sel5 col5_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL5N sel5 col5_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL5P sel5 col5_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel5 sel5 VSS 10f ; estimated wire load
-XSELB5N sel5_b sel5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB5P sel5_b sel5 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB5N sel5_b sel5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB5P sel5_b sel5 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN5 BL5 sel5 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP5 BL5 sel5_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl5 BL5 VSS 30f ; estimated wire load
@@ -175,11 +175,11 @@ XCOL6N1 col6_b pre_lo2 col6_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL6N2 col6_s1 pre_hi1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL6P1 col6_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL6P2 col6_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL6N sel6 col6_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL6P sel6 col6_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL6N sel6 col6_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL6P sel6 col6_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel6 sel6 VSS 10f ; estimated wire load
-XSELB6N sel6_b sel6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB6P sel6_b sel6 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB6N sel6_b sel6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB6P sel6_b sel6 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN6 BL6 sel6 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP6 BL6 sel6_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl6 BL6 VSS 30f ; estimated wire load
@@ -189,11 +189,11 @@ XCOL7N1 col7_b pre_lo3 col7_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL7N2 col7_s1 pre_hi1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL7P1 col7_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL7P2 col7_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL7N sel7 col7_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL7P sel7 col7_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL7N sel7 col7_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL7P sel7 col7_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel7 sel7 VSS 10f ; estimated wire load
-XSELB7N sel7_b sel7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB7P sel7_b sel7 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB7N sel7_b sel7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB7P sel7_b sel7 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN7 BL7 sel7 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP7 BL7 sel7_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl7 BL7 VSS 30f ; estimated wire load
@@ -203,11 +203,11 @@ XCOL8N1 col8_b pre_lo0 col8_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL8N2 col8_s1 pre_hi2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL8P1 col8_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL8P2 col8_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL8N sel8 col8_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL8P sel8 col8_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL8N sel8 col8_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL8P sel8 col8_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel8 sel8 VSS 10f ; estimated wire load
-XSELB8N sel8_b sel8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB8P sel8_b sel8 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB8N sel8_b sel8 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB8P sel8_b sel8 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN8 BL8 sel8 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP8 BL8 sel8_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl8 BL8 VSS 30f ; estimated wire load
@@ -217,11 +217,11 @@ XCOL9N1 col9_b pre_lo1 col9_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XCOL9N2 col9_s1 pre_hi2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL9P1 col9_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL9P2 col9_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL9N sel9 col9_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL9P sel9 col9_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL9N sel9 col9_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL9P sel9 col9_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel9 sel9 VSS 10f ; estimated wire load
-XSELB9N sel9_b sel9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB9P sel9_b sel9 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB9N sel9_b sel9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB9P sel9_b sel9 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN9 BL9 sel9 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP9 BL9 sel9_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl9 BL9 VSS 30f ; estimated wire load
@@ -231,11 +231,11 @@ XCOL10N1 col10_b pre_lo2 col10_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XCOL10N2 col10_s1 pre_hi2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL10P1 col10_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL10P2 col10_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL10N sel10 col10_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL10P sel10 col10_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL10N sel10 col10_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL10P sel10 col10_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel10 sel10 VSS 10f ; estimated wire load
-XSELB10N sel10_b sel10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB10P sel10_b sel10 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB10N sel10_b sel10 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB10P sel10_b sel10 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN10 BL10 sel10 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP10 BL10 sel10_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl10 BL10 VSS 30f ; estimated wire load
@@ -245,11 +245,11 @@ XCOL11N1 col11_b pre_lo3 col11_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XCOL11N2 col11_s1 pre_hi2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL11P1 col11_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL11P2 col11_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL11N sel11 col11_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL11P sel11 col11_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL11N sel11 col11_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL11P sel11 col11_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel11 sel11 VSS 10f ; estimated wire load
-XSELB11N sel11_b sel11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB11P sel11_b sel11 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB11N sel11_b sel11 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB11P sel11_b sel11 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN11 BL11 sel11 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP11 BL11 sel11_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl11 BL11 VSS 30f ; estimated wire load
@@ -259,11 +259,11 @@ XCOL12N1 col12_b pre_lo0 col12_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XCOL12N2 col12_s1 pre_hi3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL12P1 col12_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL12P2 col12_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL12N sel12 col12_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL12P sel12 col12_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL12N sel12 col12_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL12P sel12 col12_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel12 sel12 VSS 10f ; estimated wire load
-XSELB12N sel12_b sel12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB12P sel12_b sel12 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB12N sel12_b sel12 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB12P sel12_b sel12 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN12 BL12 sel12 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP12 BL12 sel12_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl12 BL12 VSS 30f ; estimated wire load
@@ -273,11 +273,11 @@ XCOL13N1 col13_b pre_lo1 col13_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XCOL13N2 col13_s1 pre_hi3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL13P1 col13_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL13P2 col13_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL13N sel13 col13_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL13P sel13 col13_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL13N sel13 col13_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL13P sel13 col13_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel13 sel13 VSS 10f ; estimated wire load
-XSELB13N sel13_b sel13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB13P sel13_b sel13 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB13N sel13_b sel13 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB13P sel13_b sel13 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN13 BL13 sel13 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP13 BL13 sel13_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl13 BL13 VSS 30f ; estimated wire load
@@ -287,11 +287,11 @@ XCOL14N1 col14_b pre_lo2 col14_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XCOL14N2 col14_s1 pre_hi3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL14P1 col14_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL14P2 col14_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL14N sel14 col14_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL14P sel14 col14_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL14N sel14 col14_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL14P sel14 col14_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel14 sel14 VSS 10f ; estimated wire load
-XSELB14N sel14_b sel14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB14P sel14_b sel14 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB14N sel14_b sel14 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB14P sel14_b sel14 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN14 BL14 sel14 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP14 BL14 sel14_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl14 BL14 VSS 30f ; estimated wire load
@@ -301,11 +301,11 @@ XCOL15N1 col15_b pre_lo3 col15_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XCOL15N2 col15_s1 pre_hi3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
 XCOL15P1 col15_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XCOL15P2 col15_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
-XSEL15N sel15 col15_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong fall, fast deselect
-XSEL15P sel15 col15_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak rise, slow select
+XSEL15N sel15 col15_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
+XSEL15P sel15 col15_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
 Cwire_sel15 sel15 VSS 10f ; estimated wire load
-XSELB15N sel15_b sel15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak fall, PMOS closes late
-XSELB15P sel15_b sel15 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong rise, PMOS opens early
+XSELB15N sel15_b sel15 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
+XSELB15P sel15_b sel15 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XTN15 BL15 sel15 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP15 BL15 sel15_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
 Cwire_bl15 BL15 VSS 30f ; estimated wire load

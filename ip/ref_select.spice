@@ -18,8 +18,6 @@ XTCLON lo_1 VDD lo_2 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.9
 XTCLOP lo_1 VSS lo_2 VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; replica column TG, on
 XACCLO lo_2 VDD lo_3 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; replica access NMOS, on
 XRLO lo_3 VSS sky130_fd_pr__res_generic_po w=4 l=40.91 ; 500 Ohm, wider for matching at the smallest signal
-Cwire_lo_1 lo_1 VSS 20f ; estimated wire load, as snf_mux
-Cwire_lo_2 lo_2 VSS 30f ; estimated wire load, as a bit line
 
 * 2 KOHM TAP
 XTSNOMN SNR SEL_NOM nom_1 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; as the common TG of the column mux
@@ -28,8 +26,6 @@ XTCNOMN nom_1 VDD nom_2 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=
 XTCNOMP nom_1 VSS nom_2 VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; replica column TG, on
 XACCNOM nom_2 VDD nom_3 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; replica access NMOS, on
 XRNOM nom_3 VSS sky130_fd_pr__res_generic_po w=2 l=80.66 ; 2 kOhm
-Cwire_nom_1 nom_1 VSS 20f ; estimated wire load, as snf_mux
-Cwire_nom_2 nom_2 VSS 30f ; estimated wire load, as a bit line
 
 * 4 KOHM TAP
 XTSHIN SNR SEL_HI hi_1 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; as the common TG of the column mux
@@ -38,7 +34,5 @@ XTCHIN hi_1 VDD hi_2 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.9
 XTCHIP hi_1 VSS hi_2 VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; replica column TG, on
 XACCHI hi_2 VDD hi_3 VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; replica access NMOS, on
 XRHI hi_3 VSS sky130_fd_pr__res_generic_po w=2 l=161.33 ; 4 kOhm
-Cwire_hi_1 hi_1 VSS 20f ; estimated wire load, as snf_mux
-Cwire_hi_2 hi_2 VSS 30f ; estimated wire load, as a bit line
 
 .ends ref_select

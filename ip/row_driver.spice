@@ -14,8 +14,8 @@ XROW0N3 row0_s2 a4_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XROW0P1 row0_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW0P2 row0_b a5_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW0P3 row0_b a4_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
-XWL0N WL0 row0_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 access gates and 40 fF in under 1 ns
-XWL0P WL0 row0_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; rise matched to the fall
+XWL0N WL0 row0_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 access gates of w=32 and 40 fF in about 1 ns
+XWL0P WL0 row0_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; rise matched to the fall
 Cwire_wl0 WL0 VSS 40f ; estimated wire load
 
 * WORD LINE 1
@@ -25,8 +25,8 @@ XROW1N3 row1_s2 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XROW1P1 row1_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW1P2 row1_b a5_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW1P3 row1_b A4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
-XWL1N WL1 row1_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 access gates and 40 fF in under 1 ns
-XWL1P WL1 row1_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; rise matched to the fall
+XWL1N WL1 row1_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 access gates of w=32 and 40 fF in about 1 ns
+XWL1P WL1 row1_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; rise matched to the fall
 Cwire_wl1 WL1 VSS 40f ; estimated wire load
 
 * WORD LINE 2
@@ -36,8 +36,8 @@ XROW2N3 row2_s2 a4_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XROW2P1 row2_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW2P2 row2_b A5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW2P3 row2_b a4_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
-XWL2N WL2 row2_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 access gates and 40 fF in under 1 ns
-XWL2P WL2 row2_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; rise matched to the fall
+XWL2N WL2 row2_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 access gates of w=32 and 40 fF in about 1 ns
+XWL2P WL2 row2_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; rise matched to the fall
 Cwire_wl2 WL2 VSS 40f ; estimated wire load
 
 * WORD LINE 3
@@ -47,8 +47,8 @@ XROW3N3 row3_s2 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XROW3P1 row3_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW3P2 row3_b A5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
 XROW3P3 row3_b A4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release of the driver
-XWL3N WL3 row3_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 access gates and 40 fF in under 1 ns
-XWL3P WL3 row3_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; rise matched to the fall
+XWL3N WL3 row3_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 access gates of w=32 and 40 fF in about 1 ns
+XWL3P WL3 row3_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; rise matched to the fall
 Cwire_wl3 WL3 VSS 40f ; estimated wire load
 
 .ends row_driver

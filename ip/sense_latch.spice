@@ -3,8 +3,11 @@
 * STRONGARM
 * INP above INN pulls LATN low first, which sets the SR latch and gives DOUT = 1.
 XMtail TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail switch, several times the pair current
-XMinp DIP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=10.58 ps=16.58 ; lvt, the preamp output sits near an NMOS VT
-XMinn DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=10.58 ps=16.58 ; W x L = 4 um2 for about 5 mV sigma
+* Each input device is two single fingers, drawn as a cross-quad.
+XMinp_a DIP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; lvt, the preamp output sits near an NMOS VT
+XMinp_b DIP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; W x L = 4 um2 a side for about 5 mV sigma
+XMinn_a DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; lvt, the preamp output sits near an NMOS VT
+XMinn_b DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; W x L = 4 um2 a side for about 5 mV sigma
 XMcnp LATN LATP DIP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration
 XMcnn LATP LATN DIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration
 XMcpp LATN LATP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration
@@ -30,7 +33,5 @@ XMrp2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * OUTPUT BUFFER
 XMbn DOUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives an inverter and the pin wire
 XMbp DOUT QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; rise matched to the fall
-Cwire_dout DOUT VSS 20f ; estimated wire load
-Cwire_q Q VSS 5f ; estimated wire load, balances QB
 
 .ends sense_latch

@@ -314,6 +314,36 @@ end
 let t_cq_ns = t_cq * 1e9"""
 
 
+ACCESS_LATER = [1e-9, 3e-9, 8e-9]     # placements tried after the least passing setup
+
+
+def good_reads_block():
+    """ngspice lines: good = 1 when every target read has DOUT on its expected side at the sample time."""
+    return f"""let index_all = vector(length(time))
+let good = 1
+let target = 0
+while target lt length(targets)
+  let read = targets[target]
+  let when = strobe[read] + {eng(SAMPLE_HIGH)}
+  let at = vecmax((time lt when) * index_all)
+  let level = v(dout)[at]
+  let want = expect[read]
+  let right = (want * (level gt 0.8 * supply)) + ((1 - want) * (level lt 0.2 * supply))
+  let good = good * right
+  let target = target + 1
+end"""
+
+
+def access_choice_block(setup):
+    """ngspice lines: keeps the least setup + clock-to-DOUT (ns) seen so far, with its t_AS and t_CQ."""
+    return f"""let candidate = {setup} * 1e9 + t_cq_ns
+if candidate lt best_access
+  let best_access = candidate
+  let best_as = {setup} * 1e9
+  let best_cq = t_cq_ns
+end"""
+
+
 def access_deck():
     strobes = [T_RDEN + T_EN + k * ACCESS_PERIOD for k in range(len(ACCESS_READS))]
     values = []
@@ -350,11 +380,18 @@ let fast = 0.5e-9
 let slow = 80e-9
 let step = 0
 
-* BRACKET, THEN 8 HALVINGS
+* loop vectors live in the const plot, so every tran keeps them
+compose later values {" ".join(eng(s) for s in ACCESS_LATER)}
+let least_setup = 0
+let placement = 0
+let candidate = 0
+
+* BRACKET, THEN 8 HALVINGS; EVERY PASSING SETUP ALSO GIVES AN ACCESS TIME
+let best_access = 1e9
+let best_as = 0
+let best_cq = 0
 let probe = slow
 let stage = 0
-let passed_slow = 0
-let passed_fast = 0
 while stage lt 10
   if stage = 0
     let probe = slow
@@ -368,21 +405,8 @@ while stage lt 10
   alterparam setup = $&probe
   reset
   tran 0.1n {eng(stop)} 0 0.5n
-  let index_all = vector(length(time))
-  let good = 1
-  let target = 0
-  while target lt length(targets)
-    let read = targets[target]
-    let when = strobe[read] + {eng(SAMPLE_HIGH)}
-    let at = vecmax((time lt when) * index_all)
-    let level = v(dout)[at]
-    let want = expect[read]
-    let right = (want * (level gt 0.8 * supply)) + ((1 - want) * (level lt 0.2 * supply))
-    let good = good * right
-    let target = target + 1
-  end
+{indent(good_reads_block(), '  ')}
   if stage = 0
-    let passed_slow = good
     if good = 0
       echo "search did not bracket: reads fail even with $&slow s of setup"
       quit 1
@@ -390,7 +414,6 @@ while stage lt 10
 {indent(wake_up_block('v(xdut.snr)', T_RDEN), '    ')}
   end
   if stage = 1
-    let passed_fast = good
     if good = 1
       echo "search did not bracket: reads pass even with $&fast s of setup"
       quit 1
@@ -403,16 +426,32 @@ while stage lt 10
       let fast = probe
     end
   end
+  if good = 1
+{indent(clock_to_dout_block(), '    ')}
+{indent(access_choice_block("probe"), '    ')}
+  end
   let stage = stage + 1
 end
 
-* CLOCK TO DOUT AT THE PASSING SETUP
-alterparam setup = $&slow
-reset
-tran 0.1n {eng(stop)} 0 0.5n
-{clock_to_dout_block()}
-let t_as_ns = slow * 1e9
-let t_access_ns = t_as_ns + t_cq_ns
+* LATER CLOCK PLACEMENTS, WHERE THE LATCH NO LONGER RESOLVES A BARELY SETTLED INPUT
+let least_setup = slow
+while placement lt length(later)
+  let probe = least_setup + later[placement]
+  alterparam setup = $&probe
+  reset
+  tran 0.1n {eng(stop)} 0 0.5n
+{indent(good_reads_block(), '  ')}
+  if good = 1
+{indent(clock_to_dout_block(), '    ')}
+{indent(access_choice_block("probe"), '    ')}
+  end
+  let placement = placement + 1
+end
+let t_as_min_ns = least_setup * 1e9
+let t_access_ns = best_access
+let t_as_ns = best_as
+let t_cq_ns = best_cq
+echo "t_as_min_ns = $&t_as_min_ns"
 echo "t_as_ns = $&t_as_ns"
 echo "t_cq_ns = $&t_cq_ns"
 echo "t_access_ns = $&t_access_ns"

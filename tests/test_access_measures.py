@@ -1,6 +1,5 @@
 """The access bench's wake-up and clock-to-DOUT measurements, run in ngspice on waveforms with known answers."""
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -10,7 +9,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import make_benches  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def run(tmp_path, circuit, control, names):
@@ -100,3 +98,32 @@ def test_dout_that_never_arrives_fails(tmp_path):
     # read 2 should be 1 but DOUT stays 0
     with pytest.raises(SimulationFailed):
         clock_to_dout(tmp_path, [1e-9, 3e-9, 7e-9], dout_levels=(1, 0, 0))
+
+
+# LEAST ACCESS OVER CLOCK PLACEMENTS
+def least_access(tmp_path, placements):
+    """placements: (setup in s, clock-to-DOUT in ns) in the order the bench tries them."""
+    lines = ["op", "let best_access = 1e9", "let best_as = 0", "let best_cq = 0"]
+    for setup, t_cq in placements:
+        lines += [f"let probe = {setup:g}", f"let t_cq_ns = {t_cq:g}", make_benches.access_choice_block("probe")]
+    lines += ['echo "t_access_ns = $&best_access"', 'echo "t_as_ns = $&best_as"', 'echo "t_cq_ns = $&best_cq"']
+    figures = run(tmp_path, "V1 a 0 1\nR1 a 0 1k", "\n".join(lines), ["t_access_ns", "t_as_ns", "t_cq_ns"])
+    return figures["t_access_ns"], figures["t_as_ns"], figures["t_cq_ns"]
+
+
+def test_least_access_is_neither_the_least_setup_nor_the_least_clock_to_dout(tmp_path):
+    # the least setup gives 22 ns, the least clock-to-DOUT 16 ns, the middle placement 14 ns
+    placements = [(2e-9, 20), (5e-9, 9), (12e-9, 4)]
+    assert least_access(tmp_path, placements) == pytest.approx((14, 5, 9), abs=1e-6)
+    assert least_access(tmp_path, placements[::-1]) == pytest.approx((14, 5, 9), abs=1e-6)
+
+
+def test_least_access_of_a_twice_as_slow_latch(tmp_path):
+    assert least_access(tmp_path, [(2e-9, 40), (5e-9, 18), (12e-9, 8)]) == pytest.approx((20, 12, 8), abs=1e-6)
+
+
+def test_least_access_without_a_clock_to_dout_fails(tmp_path):
+    lines = ["op", "let best_access = 1e9", "let best_as = 0", "let best_cq = 0", "let probe = 2e-9",
+             make_benches.access_choice_block("probe"), 'echo "t_access_ns = $&best_access"']
+    with pytest.raises(SimulationFailed):
+        run(tmp_path, "V1 a 0 1\nR1 a 0 1k", "\n".join(lines), ["t_access_ns"])

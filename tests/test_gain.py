@@ -1,6 +1,5 @@
 """The preamp gain measurement, run in ngspice around linear stand-ins with a known gain."""
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -12,7 +11,6 @@ from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 NAMES = ["gain_low", "gain_normal", "gain_high"]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def measure(tmp_path, amplifier):

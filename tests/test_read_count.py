@@ -1,6 +1,5 @@
 """The read decks' count of correct bits, run in ngspice on a DOUT waveform with a known answer."""
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -41,7 +40,6 @@ echo "correct_bits = $&correct"
 # DOUT for expected 1 0 1 1, right after every edge and late in every CLK-low phase
 GOOD = [(0, 0), (105e-9, 0), (106e-9, 1.8), (205e-9, 1.8), (206e-9, 0), (305e-9, 0), (306e-9, 1.8), (500e-9, 1.8)]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def test_every_read_right(tmp_path):
