@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low trip_high offset preamp_gain column_bbm
 
-.PHONY: setup generate $(BENCHES) signoff size test check layout
+.PHONY: setup generate $(BENCHES) signoff size test check layout crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,3 +33,7 @@ check: test signoff
 # DRAWN CORE
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+# ONE RUN OF EACH SHORT BENCH AT THE CROSSING CORNERS, TABLE IN build/crossings/table.md
+crossings: layout
+	$(PYTHON) crossings/run.py

@@ -724,6 +724,78 @@ echo "trip_ohm = $&trip_ohm"
 """
 
 
+# SENSE LATCH ALONE: FED BY THE PREAMP AT A NEAR-TRIP SENSE DIFFERENCE
+LATCH_STROBES = [150e-9, 250e-9, 350e-9, 450e-9]
+LATCH_SENSE = 5e-3        # each input 5 mV off the level, so 10 mV of sense difference
+
+
+def latch_alone_deck():
+    level = 0.23
+    plus, minus = [], []
+    for k, strobe in enumerate(LATCH_STROBES):
+        sign = 1 if k % 2 == 0 else -1
+        change = strobe - 25e-9
+        plus.append((change, level + sign * LATCH_SENSE))
+        minus.append((change, level - sign * LATCH_SENSE))
+
+    def wave(points):
+        text = [f"0 {level:g}"]
+        previous = level
+        for time, value in points:
+            text += [f"{eng(time)} {previous:g}", f"{eng(time + 1e-9)} {value:g}"]
+            previous = value
+        return "pwl(" + " ".join(text) + ")"
+
+    expected = [1 if k % 2 == 0 else 0 for k in range(len(LATCH_STROBES))]
+    clock = []
+    for strobe in LATCH_STROBES:
+        clock += [(strobe, 1), (strobe + T_HIGH, 0)]
+    return f"""sense_latch alone, clock-to-DOUT behind the preamp at a 10 mV sense difference of either sign ({GENERATED})
+.include ../ip/bias_mirror.spice
+.include ../ip/preamp.spice
+.include ../ip/sense_latch.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES, ENABLES AND BIAS
+Vdd VDD 0 {{vdd}}
+Vload VLOAD 0 {{vdd}}
+Ven drive_en 0 {{vdd}}
+Ren drive_en EN {R_SOURCE}
+Venb drive_enb 0 0
+Renb drive_enb ENB {R_SOURCE}
+Ibias IBIAS 0 10u
+Rbias_out IBIAS 0 20Meg
+Xbias VDD 0 IBIAS EN ENB 0 SNF SNR VBP VBPC bias_mirror
+Rsnf SNF 0 2k
+Rsnr SNR 0 2k
+
+* SENSE NODES NEAR THE NORMAL TRIP, THROUGH A SENSE NODE'S SOURCE RESISTANCE
+Vinp drive_inp 0 {wave(plus)}
+Rinp drive_inp INP 2k
+Vinn drive_inn 0 {wave(minus)}
+Rinn drive_inn INN 2k
+
+* PREAMP, LATCH AND ITS LOAD
+Xpreamp VDD 0 INP INN OUTP OUTN VBP EN preamp
+{drivers({"CLK": pwl(clock, 0)})}
+Xlatch VDD 0 CLK OUTP OUTN DOUT sense_latch
+Xload DOUT 0 0 VLOAD VLOAD dout_load sky130_fd_sc_hd__inv_1
+
+.save v(clk) v(dout)
+.csparam supply={{vdd}}
+.control
+set num_threads=1
+tran 0.02n {eng(LATCH_STROBES[-1] + PERIOD)} 0 0.05n
+compose strobe values {" ".join(eng(s) for s in LATCH_STROBES)}
+compose expect values {" ".join(str(b) for b in expected)}
+compose targets values {" ".join(str(k) for k in range(1, len(LATCH_STROBES)))}
+{clock_to_dout_block(window=60e-9)}
+echo "t_cq_ns = $&t_cq_ns"
+.endc
+.end
+"""
+
+
 def main():
     decks = {
         "read.sp": read_deck(),
@@ -732,6 +804,7 @@ def main():
         "fuse_voltage.sp": fuse_voltage_deck(),
         "standby.sp": standby_deck(),
         "preamp_gain.sp": preamp_gain_deck(),
+        "sense_latch_alone.sp": latch_alone_deck(),
     }
     for name in TRIPS:
         decks[f"{name}.sp"] = trip_deck(name)
