@@ -13,9 +13,9 @@ XMbias_tp VBP ENB IBIAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * The NMOS reference feed has no cascode on purpose. Its current starts VBPC, so a cascode
 * here, biased from VBPC, would let the whole bias stay off after RDEN rises.
 XMnref_p VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 unit, 5.7 uA at its larger VSD
-XMnref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NMOS reference for the bleeds, long L for matching
+XMnref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; NMOS reference for the bleeds, W/L 4 for a small overdrive, so the bleeds stay saturated near the margin-low sense level
 XMcas VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/5 of the unit W/L at the unit current, one overdrive more VSG
-XMcas_n VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, copy of the NMOS reference
+XMcas_n VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA, copy of the NMOS reference
 
 * READ BRANCHES
 * 200 uA a branch against a 102 uA bleed keeps the clamp current within 2:1 from the trip to an
@@ -30,15 +30,15 @@ XMclampf FUSE_D VCLAMP SNF VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=19.7
 XMclampr REF_D VCLAMP SNR VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=19.72 as=19.72 pd=145.9 ps=145.9 ; matches the fuse clamp
 
 * BLEEDS
-XMbleedf SNF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 18 units, 102 uA, 98 uA reach the fuse
-XMbleedr SNR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; matches the fuse bleed
+XMbleedf SNF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=18 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; 18 units, 102 uA, 98 uA reach the fuse
+XMbleedr SNR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=18 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; matches the fuse bleed
 
 * MARGIN-HIGH CENTRING
 * One and a half more bleed units on the reference side at margin-high take the reference current
 * to about 0.91 of the fuse current. That centres the margin-high trip in its 3 to 5 kOhm window,
 * because the 4 kOhm tap with its switches spans 3.8 to 5.1 kOhm over the res corners and temperature.
 XMcentre_sw SNR SEL_HI CENTRE_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, on only at margin-high
-XMcentre CENTRE_D VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 bleed units, 8.5 uA
+XMcentre CENTRE_D VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.5 bleed units, 8.5 uA
 
 * CLAMP GATE
 * VCLAMP = VGS of a replica at the clamp's density + 25 uA x (a quarter-size copy of the reference
@@ -54,7 +54,11 @@ XMrep_cn REP_1 VDD REP_2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 XMrep_cp REP_1 VSS REP_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a column TG
 XMrep_acc REP_2 VDD REP_3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of an access NMOS
 XRclamp REP_3 VSS sky130_fd_pr__res_generic_po w=2 l=680 ; 16.9 kOhm, 4.2 times the high tap, ceiling 5 to 10% above its level
-XCclamp VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=64 l=64 ; 8 pF, holds VCLAMP against the wide clamps' gate kick at a column change
+* Cclamp is drawn as four 32 x 32 um units, because one MIM plate may not exceed 40 um a side.
+XCclamp_0 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF in all, holds VCLAMP against the wide clamps' gate kick at a column change
+XCclamp_1 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp
+XCclamp_2 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp
+XCclamp_3 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp
 
 * STANDBY
 XMoff_vbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror off
@@ -64,9 +68,5 @@ XMoff_clamp VCLAMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * first selected open fuse would take that charge when RDEN rises.
 XMoff_snf SNF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense node low in standby
 XMoff_snr SNR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the fuse side
-
-* WIRE LOADS
-Cwire_snf SNF VSS 50f ; estimated wire load
-Cwire_snr SNR VSS 50f ; estimated wire load
 
 .ends bias_mirror

@@ -87,6 +87,12 @@ proc tap_ring {type x1 y1 x2 y2 {sides {s n w e}}} {
     }
 }
 
+# Via3 centred on a point, third to fourth metal
+proc via3 {x y} {
+    set_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
 proc pin {name layer x y} {
     set_box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     label $name c $layer
@@ -751,6 +757,7 @@ proc draw_preamp {} {
         tail   [list w 48 l $mirror_l nf 12] \
         sbias  [list w 8 l $mirror_l nf 2] \
         load   [list w 4 l 1 nf 1] \
+        cross  [list w 2 l 1 nf 1] \
         sink   [list w 10.5 l 4 nf 3] \
         sdiode [list w 4 l 4 nf 1] \
         soff   [list w 0.5 l 0.15 nf 1] \
@@ -839,9 +846,24 @@ proc draw_preamp {} {
     foreach x [dict get $load dummies] {via via1 $x $load_vss}
     set load_ring [list [expr {[dict get $load x1] - $margin}] [lindex $sink_ring 3] [expr {[dict get $load x2] + $margin}] [expr {[dict get $load y2] + $margin}]]
 
+    # CROSS-COUPLED ROW
+    # Over the load row in its drain order. The OUTP gate line runs on the top pads and the OUTN
+    # line on the bottom pads, each across the whole row, so the two are equally long.
+    lassign [preamp_interleave $cross_nf OUTN OUTP VSS] cross_diffs cross_sides
+    set y [expr {[lindex $load_ring 3] + $margin}]
+    set cross [preamp_row XMcross sky130_fd_pr__nfet_01v8_lvt n $cross_wf $cross_l [expr {2 * $cross_nf}] $y {}]
+    lassign [preamp_tracks $cross 3] cross_outn cross_vss cross_outp
+    preamp_gate_taps $cross $cross_sides A pad_top
+    preamp_gate_taps $cross $cross_sides B pad_bottom
+    preamp_taps $cross $cross_diffs OUTN $cross_outn
+    preamp_taps $cross $cross_diffs OUTP $cross_outp
+    preamp_taps $cross $cross_diffs VSS $cross_vss
+    foreach x [dict get $cross dummies] {via via1 $x $cross_vss}
+    set cross_ring [list [expr {[dict get $cross x1] - $margin}] [lindex $load_ring 3] [expr {[dict get $cross x2] + $margin}] [expr {[dict get $cross y2] + $margin}]]
+
     # INPUT PAIR ROW
     lassign [preamp_interleave $pair_nf OUTN OUTP TAIL] pair_diffs pair_sides
-    set bottom [expr {[lindex $load_ring 3] + 1.6}]
+    set bottom [expr {[lindex $cross_ring 3] + 1.6}]
     set y [expr {$bottom + $margin}]
     set pair [preamp_row XMin sky130_fd_pr__pfet_01v8_lvt p $pair_wf $pair_l [expr {2 * $pair_nf}] $y {}]
     lassign [preamp_tracks $pair 3] pair_outn pair_tail pair_outp
@@ -884,7 +906,7 @@ proc draw_preamp {} {
     # TAP RINGS AND WELL
     # Rings of one stack share their sides and get one width: where a side ended on the middle of
     # another ring's side, the kit's ring contacts would stand 0.13 um apart (licon.2).
-    foreach stack {{misc_ring sink_ring load_ring} {pair_ring mirror_ring}} {
+    foreach stack {{misc_ring sink_ring load_ring cross_ring} {pair_ring mirror_ring}} {
         set left [tcl::mathfunc::min {*}[lmap name $stack {lindex [set $name] 0}]]
         set right [tcl::mathfunc::max {*}[lmap name $stack {lindex [set $name] 2}]]
         foreach name $stack {
@@ -892,8 +914,8 @@ proc draw_preamp {} {
             set $name [lreplace [set $name] 2 2 $right]
         }
     }
-    set rings [list $misc_ring $sink_ring $load_ring $pair_ring $mirror_ring]
-    foreach ring [list $misc_ring $sink_ring $load_ring] {tap_ring p {*}$ring}
+    set rings [list $misc_ring $sink_ring $load_ring $cross_ring $pair_ring $mirror_ring]
+    foreach ring [list $misc_ring $sink_ring $load_ring $cross_ring] {tap_ring p {*}$ring}
     foreach ring [list $pair_ring $mirror_ring] {tap_ring n {*}$ring}
     rect nwell [expr {min([lindex $pair_ring 0], [lindex $mirror_ring 0]) - 0.3}] [expr {[lindex $pair_ring 1] - 0.3}] \
         [expr {max([lindex $pair_ring 2], [lindex $mirror_ring 2]) + 0.3}] [expr {[lindex $mirror_ring 3] + 0.3}]
@@ -913,13 +935,13 @@ proc draw_preamp {} {
 
     # SECOND METAL TRACKS
     # supplies, out to the ring sides
-    foreach {row ring level} [list $sink $sink_ring $sink_vss $load $load_ring $load_vss $mirror $mirror_ring $mirror_vdd] {
+    foreach {row ring level} [list $sink $sink_ring $sink_vss $load $load_ring $load_vss $cross $cross_ring $cross_vss $mirror $mirror_ring $mirror_vdd] {
         wire m2 $track [lindex $ring 0] $level [lindex $ring 2] $level
         via via1 [lindex $ring 0] $level
         via via1 [lindex $ring 2] $level
     }
     # outputs, across each row and its trunks
-    foreach {row outn outp} [list $sink $sink_outn $sink_outp $load $load_outn $load_outp $pair $pair_outn $pair_outp] {
+    foreach {row outn outp} [list $sink $sink_outn $sink_outp $load $load_outn $load_outp $cross $cross_outn $cross_outp $pair $pair_outn $pair_outp] {
         foreach level [list $outn $outp] {
             wire m2 $track [dict get $row x1] $level [dict get $row x2] $level
         }
@@ -931,6 +953,11 @@ proc draw_preamp {} {
     }
     via via2 [expr {-$half_out}] [dict get $load pad_top]
     via via2 $half_out [dict get $load pad_bottom]
+    foreach edge {pad_top pad_bottom} {
+        wire m2 0.36 [dict get $cross x1] [dict get $cross $edge] [dict get $cross x2] [dict get $cross $edge]
+    }
+    via via2 $half_out [dict get $cross pad_top]
+    via via2 [expr {-$half_out}] [dict get $cross pad_bottom]
     # tail
     foreach {row level} [list $pair $pair_tail $mirror $mirror_tail] {
         wire m2 $track [dict get $row x1] $level [dict get $row x2] $level
@@ -978,12 +1005,624 @@ proc draw_preamp {} {
     write_cell preamp
 }
 
+# BIAS_MIRROR
+
+# Finger geometry of the kit's MOS generator with guard 0 and botc 0: bounding box edge to the
+# first diffusion strip, top to the diffusion and to the gate pads
+proc bias_mirror_finger {type} {
+    if {$type eq "p"} {
+        return {edge 0.325 inset 0.5 pad 0.18}
+    }
+    return {edge 0.145 inset 0.44 pad 0.165}
+}
+
+proc bias_mirror_call_width {type l nf} {
+    return [expr {2 * [dict get [bias_mirror_finger $type] edge] + $nf * ($l + 0.29)}]
+}
+
+# One call of the generator with its top edge at ytop
+proc bias_mirror_place {model name x ytop params} {
+    set box [device $model $name $x $ytop $params]
+    set shift [expr {[lindex $box 3] - $ytop}]
+    if {abs($shift) > 0.001} {
+        select cell $name
+        move s [snap_um $shift]um
+        select clear
+        set box [lreplace $box 1 1 [expr {[lindex $box 1] - $shift}]]
+        set box [lreplace $box 3 3 $ytop]
+    }
+    return $box
+}
+
+# Row of generator calls, top-aligned, left to right with the given gap. Each call is a dict of
+# name model wf l nf strips gates (nets of its nf + 1 diffusion strips and nf gates) and dummy.
+# The strip of the anchor {call strip x} lands on x.
+proc bias_mirror_row {type ytop gap calls anchor} {
+    set geometry [bias_mirror_finger $type]
+    set edge [dict get $geometry edge]
+    lassign $anchor anchor_call anchor_strip anchor_x
+
+    # x of every call from the anchor
+    set x 0.0
+    set starts {}
+    foreach call $calls {
+        lappend starts $x
+        set x [expr {$x + [bias_mirror_call_width $type [dict get $call l] [dict get $call nf]] + $gap}]
+    }
+    set offset 0.0
+    if {$anchor ne ""} {
+        set pitch [expr {[dict get [lindex $calls $anchor_call] l] + 0.29}]
+        set offset [expr {$anchor_x - ([lindex $starts $anchor_call] + $edge + $anchor_strip * $pitch)}]
+    }
+
+    set items {}
+    set x1 1e9
+    set x2 -1e9
+    set y1 1e9
+    foreach call $calls start $starts {
+        unset -nocomplain at
+        dict with call {
+            set params [list w $wf l $l nf $nf guard 0 full_metal 1 topc 1 botc 0]
+            set x [expr {[info exists at] ? $at - $edge : $start + $offset}]
+            set box [bias_mirror_place $model $name $x $ytop $params]
+            set pitch [expr {$l + 0.29}]
+            set first [expr {[lindex $box 0] + $edge}]
+            set strip_list {}
+            foreach net $strips k [lsearch -all $strips *] {
+                lappend strip_list [list [expr {$first + $k * $pitch}] $net]
+            }
+            set gate_list {}
+            foreach net $gates k [lsearch -all $gates *] {
+                lappend gate_list [list [expr {$first + 0.145 + $l / 2.0 + $k * $pitch}] $net]
+            }
+            set diff_top [expr {$ytop - [dict get $geometry inset]}]
+            lappend items [dict create name $name strips $strip_list gates $gate_list dummy $dummy \
+                diff_top $diff_top diff_bottom [expr {$diff_top - $wf}] \
+                pad_y [expr {$ytop - [dict get $geometry pad]}] box $box]
+        }
+        set x1 [expr {min($x1, [lindex $box 0])}]
+        set x2 [expr {max($x2, [lindex $box 2])}]
+        set y1 [expr {min($y1, [lindex $box 1])}]
+    }
+    return [dict create type $type items $items x1 $x1 x2 $x2 y1 $y1 y2 $ytop \
+        diff_top [expr {$ytop - [dict get $geometry inset]}] pad_y [expr {$ytop - [dict get $geometry pad]}]]
+}
+
+# Calls of a matched row get a one-finger dummy of their own size at each end
+proc bias_mirror_call {name model wf l nf strips gates {dummy 0}} {
+    return [dict create name $name model $model wf $wf l $l nf $nf strips $strips gates $gates dummy $dummy]
+}
+
+# A call whose first strip is placed at x
+proc bias_mirror_call_at {x name model wf l nf strips gates} {
+    return [dict create name $name model $model wf $wf l $l nf $nf strips $strips gates $gates dummy 0 at $x]
+}
+
+proc bias_mirror_dummy {name model wf l supply} {
+    return [bias_mirror_call $name $model $wf $l 1 [list $supply $supply] [list $supply] 1]
+}
+
+# Strip vias of one row onto its slots; supply and dummy strips are listed for the ring
+proc bias_mirror_strip_vias {rowname supply} {
+    upvar rows rows tracks tracks drops drops
+    set row [dict get $rows $rowname]
+    set slots [dict get $row slots]
+    foreach item [dict get $row items] {
+        if {[dict get $item dummy]} {
+            set xs [lmap strip [dict get $item strips] {lindex $strip 0}]
+            set gx [lindex [dict get $item gates] 0 0]
+            rect m1 [expr {[lindex $xs 0] - 0.115}] [dict get $item diff_bottom] [expr {[lindex $xs end] + 0.115}] [expr {[dict get $item pad_y] + 0.115}]
+            foreach x $xs {dict lappend drops $rowname [list $x [dict get $item diff_bottom]]}
+            continue
+        }
+        foreach strip [dict get $item strips] {
+            lassign $strip x net
+            if {$net eq $supply} {
+                dict lappend drops $rowname [list $x [dict get $item diff_bottom]]
+                continue
+            }
+            set y [dict get $slots $net]
+            if {$y - 0.13 < [dict get $item diff_bottom]} {
+                rect m1 [expr {$x - 0.115}] [expr {$y - 0.13}] [expr {$x + 0.115}] [dict get $item diff_bottom]
+            }
+            via via1 $x $y
+            dict lappend tracks "$rowname $net $y" $x
+        }
+    }
+}
+
+# Gate pads: a rail on the pad row (one gate net per stretch), or first-metal stubs up to channels
+proc bias_mirror_gate_vias {rowname} {
+    upvar rows rows tracks tracks
+    set row [dict get $rows $rowname]
+    set channels [expr {[dict exists $row channels] ? [dict get $row channels] : {}}]
+    foreach item [dict get $row items] {
+        if {[dict get $item dummy]} continue
+        set pad_y [dict get $item pad_y]
+        foreach gate [dict get $item gates] {
+            lassign $gate x net
+            if {[dict exists $channels $net]} {
+                set y [dict get $channels $net]
+                rect m1 [expr {$x - 0.115}] $pad_y [expr {$x + 0.115}] $y
+                via via1 $x $y
+            } else {
+                set y $pad_y
+                via via1 $x $y
+            }
+            dict lappend tracks "$rowname $net $y" $x
+        }
+    }
+}
+
+# Second metal of every track, from its first to its last tap
+proc bias_mirror_draw_tracks {equal} {
+    upvar tracks tracks
+    set spans {}
+    dict for {key xs} $tracks {
+        dict set spans $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    # Tracks of a matched pair of nets get one span, so both carry the same metal
+    foreach {rowname net_a net_b} $equal {
+        set keys {}
+        dict for {key span} $spans {
+            if {[lindex $key 0] eq $rowname && [lindex $key 1] in [list $net_a $net_b]} {
+                lappend keys $key
+            }
+        }
+        set low [tcl::mathfunc::min {*}[lmap key $keys {lindex [dict get $spans $key] 0}]]
+        set high [tcl::mathfunc::max {*}[lmap key $keys {lindex [dict get $spans $key] 1}]]
+        foreach key $keys {dict set spans $key [list $low $high]}
+    }
+    dict for {key span} $spans {
+        lassign $span low high
+        set y [lindex $key 2]
+        rect m2 [expr {$low - 0.13}] [expr {$y - 0.18}] [expr {$high + 0.13}] [expr {$y + 0.18}]
+    }
+}
+
+# Third metal trunk of one net at x through the listed rows' tracks of that net, and to extra
+# points {y via}: "stack" drops a via stack onto first metal there, "end" only reaches y.
+proc bias_mirror_trunk {net x rownames {points {}}} {
+    upvar tracks tracks trunks trunks
+    set ys {}
+    foreach key [dict keys $tracks] {
+        lassign $key rowname track_net y
+        if {$track_net eq $net && $rowname in $rownames} {
+            dict lappend tracks $key $x
+            via via2 $x $y
+            lappend ys $y
+        }
+    }
+    foreach {y kind} $points {
+        if {$kind eq "stack"} {via_stack $x $y}
+        lappend ys $y
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    foreach trunk $trunks {
+        lassign $trunk other other_x other_low other_high
+        if {abs($other_x - $x) < 1.0 && $other_low < $high + 0.5 && $other_high > $low - 0.5} {
+            puts stderr "bias_mirror: trunk $net at $x meets trunk $other at $other_x"
+        }
+    }
+    lappend trunks [list $net $x $low $high]
+    rect m3 [expr {$x - 0.2}] [expr {$low - 0.165}] [expr {$x + 0.2}] [expr {$high + 0.165}]
+    return [list $low $high]
+}
+
+proc bias_mirror_strip_x {row name index} {
+    foreach item [dict get $row items] {
+        if {[dict get $item name] eq $name} {
+            return [lindex [dict get $item strips] $index 0]
+        }
+    }
+    error "bias_mirror: no call $name"
+}
+
+proc bias_mirror_gate_x {row name index} {
+    foreach item [dict get $row items] {
+        if {[dict get $item name] eq $name} {
+            return [lindex [dict get $item gates] $index 0]
+        }
+    }
+    error "bias_mirror: no call $name"
+}
+
+# Slot heights from the top of the diffusion down
+proc bias_mirror_slots {row nets} {
+    set slots {}
+    set y [expr {[dict get $row diff_top] - 0.3}]
+    foreach net $nets {
+        dict set slots $net $y
+        set y [expr {$y - 0.56}]
+    }
+    return $slots
+}
+
+# Sequence of n A and n B from (ABBA) repeated
+proc bias_mirror_abba {count} {
+    set order {}
+    for {set k 0} {$k < 2 * $count} {incr k} {
+        lappend order [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
+    }
+    return $order
+}
+
+proc draw_bias_mirror {} {
+    # SIZES
+    set mirror_l [env_or MIRROR_L 1]
+    set clamp_w [env_or CLAMP_W 128]
+    set clamp_l [env_or CLAMP_L 0.5]
+    set size [dict create \
+        branch     [list w 160 l $mirror_l nf 40] \
+        input      [list w 8 l $mirror_l nf 2] \
+        nref_p     [list w 4 l $mirror_l nf 1] \
+        clampb     [list w 20 l $mirror_l nf 5] \
+        cas        [list w 2 l [expr {2.5 * $mirror_l}] nf 1] \
+        clamp      [list w $clamp_w l $clamp_l nf [expr {int(round($clamp_w / 4.0))}]] \
+        replica    [list w [expr {$clamp_w / 8.0}] l $clamp_l nf [expr {max(1, int(round($clamp_w / 32.0)))}]] \
+        bleed      [list w 144 l 2 nf 18] \
+        nref       [list w 8 l 2 nf 1] \
+        cas_n      [list w 8 l 2 nf 1] \
+        centre     [list w 12 l 2 nf 1] \
+        centre_sw  [list w 2 l 0.15 nf 1] \
+        bias_t     [list w 2 l 0.15 nf 1] \
+        rep_n      [list w 8 l 0.15 nf 1] \
+        rep_p      [list w 4 l 0.15 nf 1] \
+        off        [list w 1 l 0.15 nf 1]]
+    foreach {key parameters} $size {
+        dict with parameters {
+            set ${key}_wf [expr {double($w) / $nf}]
+            set ${key}_l $l
+            set ${key}_nf $nf
+        }
+    }
+    set rclamp_w 2
+    set rclamp_l 680
+    set rclamp_unit 20.165  ;# unit length of the reference taps
+    set rclamp_count [expr {int(round($rclamp_l / $rclamp_unit))}]
+    set cclamp_w 64
+    set cclamp_l 64
+    set cclamp_split 2      ;# units a side
+    set cascode_groups 4    ;# each cascode in this many diffusions
+    set clamp_group 4       ;# clamp fingers a diffusion
+
+    set pfet sky130_fd_pr__pfet_01v8
+    set nfet sky130_fd_pr__nfet_01v8
+    set margin 0.6
+
+    load bias_mirror
+    box values 0 0 0 0
+    set rows {}
+    set tracks {}
+    set drops {}
+    set trunks {}
+
+    # MIRROR ROW: NMOS REFERENCE FEED, FUSE AND REFERENCE PAIRS ROUND THE INPUT, CLAMP BIAS
+    set left [bias_mirror_abba [expr {$branch_nf / 4}]]
+    set order [concat $left [lrepeat [expr {$input_nf / 2}] I] [lreverse $left]]
+    set strips {VBN VDD}
+    foreach side $order {
+        lappend strips [dict get {A FUSE_S B REF_S I VBP_S} $side] VDD
+    }
+    for {set k 0} {$k < $clampb_nf} {incr k} {
+        lappend strips [expr {$k % 2 == 0 ? "CLB_S" : "VDD"}]
+    }
+    set mirror_nf [expr {[llength $strips] - 1}]
+    set input_strip [expr {2 + 2 * [llength $left] + 2 * ($input_nf / 4)}]
+    set calls [list \
+        [bias_mirror_dummy XMmirror_dl $pfet 4 $mirror_l VDD] \
+        [bias_mirror_call XMmirror $pfet 4 $mirror_l $mirror_nf $strips [lrepeat $mirror_nf VBP]] \
+        [bias_mirror_dummy XMmirror_dr $pfet 4 $mirror_l VDD]]
+    set ytop 0.0
+    set row [bias_mirror_row p $ytop 0.3 $calls [list 1 $input_strip 0]]
+    dict set row slots [bias_mirror_slots $row {FUSE_S REF_S VBP_S VBN CLB_S}]
+    dict set rows mirror $row
+    set ring_top [expr {[dict get $row y1] - $margin}]
+
+    # CASCODE ROW: GROUPS ROUND THE INPUT CASCODE, CLAMP BIAS CASCODE AT THE END
+    set group_nf [expr {$branch_nf / $cascode_groups}]
+    set left [bias_mirror_abba [expr {$cascode_groups / 2}]]
+    set order [concat $left I [lreverse $left]]
+    set calls [list [bias_mirror_dummy XMcascode_dl $pfet 4 $mirror_l VDD]]
+    set count {A 0 B 0}
+    foreach side $order {
+        if {$side eq "I"} {
+            set strips {}
+            for {set k 0} {$k <= $input_nf} {incr k} {lappend strips [expr {$k % 2 ? "VBP" : "VBP_S"}]}
+            lappend calls [bias_mirror_call XMinc $pfet 4 $mirror_l $input_nf $strips [lrepeat $input_nf VBPC]]
+            set input_call [expr {[llength $calls] - 1}]
+            continue
+        }
+        lassign [dict get {A {FUSE_S FUSE_D XMfusec} B {REF_S REF_D XMrefc}} $side] source drain name
+        set strips {}
+        for {set k 0} {$k <= $group_nf} {incr k} {lappend strips [expr {$k % 2 ? $drain : $source}]}
+        lappend calls [bias_mirror_call ${name}_[dict get $count $side] $pfet 4 $mirror_l $group_nf $strips [lrepeat $group_nf VBPC]]
+        dict incr count $side
+    }
+    set strips {}
+    for {set k 0} {$k <= $clampb_nf} {incr k} {lappend strips [expr {$k % 2 ? "VCLAMP" : "CLB_S"}]}
+    lappend calls [bias_mirror_call XMclampbc $pfet 4 $mirror_l $clampb_nf $strips [lrepeat $clampb_nf VBPC]]
+    lappend calls [bias_mirror_dummy XMcascode_dr $pfet 4 $mirror_l VDD]
+    set row [bias_mirror_row p [expr {$ring_top - $margin}] 0.3 $calls [list $input_call [expr {$input_nf / 2}] 0]]
+    set slots [bias_mirror_slots $row {FUSE_S FUSE_D REF_S REF_D VBP_S VBP}]
+    dict set slots CLB_S [dict get $slots VBP_S]
+    dict set slots VCLAMP [dict get $slots VBP]
+    dict set row slots $slots
+    dict set rows cascode $row
+    set ring_top [expr {[dict get $row y1] - $margin}]
+
+    # PMOS SWITCHES, CASCODE BIAS DIODE AND REPLICA SELECT PMOS
+    set channel_nets {VBPC ENB VSS EN}
+    set top_margin [expr {1.2 - 0.18 + ([llength $channel_nets] - 1) * 0.56}]
+    set calls [list \
+        [bias_mirror_call_at 26 XMcas $pfet $cas_wf $cas_l 1 {VBPC VDD} {VBPC}] \
+        [bias_mirror_call_at 31 XMbias_tp $pfet $bias_t_wf $bias_t_l 1 {VBP IBIAS} {ENB}] \
+        [bias_mirror_call_at 33 XMrep_sp $pfet $rep_p_wf $rep_p_l 1 {REP_S REP_1} {VSS}] \
+        [bias_mirror_call_at 35 XMrep_cp $pfet $rep_p_wf $rep_p_l 1 {REP_1 REP_2} {VSS}] \
+        [bias_mirror_call_at 37 XMoff_vbp $pfet $off_wf $off_l 1 {VBP VDD} {EN}]]
+    set row [bias_mirror_row p [expr {$ring_top - $top_margin}] 1.0 $calls {}]
+    dict set row slots [bias_mirror_slots $row {VBPC VBP IBIAS REP_S REP_1 REP_2}]
+    set channels {}
+    foreach net $channel_nets k [lsearch -all $channel_nets *] {
+        dict set channels $net [expr {[dict get $row pad_y] + 0.6 + $k * 0.56}]
+    }
+    dict set row channels $channels
+    dict set row top_margin $top_margin
+    dict set rows pmisc $row
+    set ring_top [expr {[dict get $row y1] - $margin - 1.6}]
+
+    # NMOS SWITCHES AND REPLICA STACK
+    set channel_nets {ENB EN VDD}
+    set top_margin [expr {1.2 - 0.165 + ([llength $channel_nets] - 1) * 0.56}]
+    set calls [list \
+        [bias_mirror_call_at -31.44 XMoff_snf $nfet $off_wf $off_l 1 {VSS SNF} {ENB}] \
+        [bias_mirror_call_at -27 XMoff_vbn $nfet $off_wf $off_l 1 {VBN VSS} {ENB}] \
+        [bias_mirror_call_at -25 XMbias_tn $nfet $bias_t_wf $bias_t_l 1 {VBP IBIAS} {EN}] \
+        [bias_mirror_call_at -22 XMrep_sn $nfet $rep_n_wf $rep_n_l 1 {REP_S REP_1} {VDD}] \
+        [bias_mirror_call_at -20 XMrep_cn $nfet $rep_n_wf $rep_n_l 1 {REP_1 REP_2} {VDD}] \
+        [bias_mirror_call_at -18 XMrep_acc $nfet $rep_n_wf $rep_n_l 1 {REP_2 REP_3} {VDD}] \
+        [bias_mirror_call_at -16 XMoff_clamp $nfet $off_wf $off_l 1 {VCLAMP VSS} {ENB}] \
+        [bias_mirror_call_at 31 XMoff_snr $nfet $off_wf $off_l 1 {SNR VSS} {ENB}]]
+    set row [bias_mirror_row n [expr {$ring_top - $top_margin}] 1.0 $calls {}]
+    dict set row slots [bias_mirror_slots $row {SNF SNR VBN VBP IBIAS REP_S REP_1 REP_2 REP_3 VCLAMP}]
+    set channels {}
+    foreach net $channel_nets k [lsearch -all $channel_nets *] {
+        dict set channels $net [expr {[dict get $row pad_y] + 0.6 + $k * 0.56}]
+    }
+    dict set row channels $channels
+    dict set row top_margin $top_margin
+    dict set rows nmisc $row
+    set ring_top [expr {[dict get $row y1] - $margin}]
+
+    # CLAMP ROW: CLAMPS IN DIFFUSIONS OF FOUR FINGERS ROUND THE REPLICA
+    set groups [bias_mirror_abba [expr {$clamp_nf / $clamp_group}]]
+    set half [expr {[llength $groups] / 2}]
+    set order [concat [lrange $groups 0 [expr {$half - 1}]] R [lrange $groups $half end]]
+    set calls [list [bias_mirror_dummy XMclamp_dl $nfet 4 $clamp_l VSS]]
+    set count {A 0 B 0}
+    foreach side $order {
+        if {$side eq "R"} {
+            set strips {}
+            for {set k 0} {$k <= $replica_nf} {incr k} {lappend strips [expr {$k % 2 ? "VCLAMP" : "REP_S"}]}
+            lappend calls [bias_mirror_call XMreplica $nfet $replica_wf $clamp_l $replica_nf $strips [lrepeat $replica_nf VCLAMP]]
+            set replica_call [expr {[llength $calls] - 1}]
+            continue
+        }
+        lassign [dict get {A {SNF FUSE_D XMclampf} B {SNR REF_D XMclampr}} $side] source drain name
+        set strips {}
+        for {set k 0} {$k <= $clamp_group} {incr k} {lappend strips [expr {$k % 2 ? $drain : $source}]}
+        lappend calls [bias_mirror_call ${name}_[dict get $count $side] $nfet 4 $clamp_l $clamp_group $strips [lrepeat $clamp_group VCLAMP]]
+        dict incr count $side
+    }
+    lappend calls [bias_mirror_dummy XMclamp_dr $nfet 4 $clamp_l VSS]
+    set row [bias_mirror_row n [expr {$ring_top - $margin}] 0.7 $calls [list $replica_call [expr {$replica_nf / 2}] 0]]
+    dict set row slots [bias_mirror_slots $row {SNF FUSE_D SNR REF_D VCLAMP REP_S}]
+    dict set rows clamp $row
+    set ring_top [expr {[dict get $row y1] - $margin}]
+
+    # BLEED ROW: NMOS REFERENCE, BLEED PAIRS, CASCODE BIAS SINK; CENTRING UNIT AND ITS SWITCH
+    set order [bias_mirror_abba [expr {$bleed_nf / 2}]]
+    set strips [list VBN VSS]
+    foreach side $order {
+        lappend strips [dict get {A SNF B SNR} $side] VSS
+    }
+    lappend strips VBPC
+    set main_nf [expr {[llength $strips] - 1}]
+    set calls [list \
+        [bias_mirror_dummy XMbleed_dl $nfet $bleed_wf $bleed_l VSS] \
+        [bias_mirror_call XMbleed $nfet $bleed_wf $bleed_l $main_nf $strips [lrepeat $main_nf VBN]] \
+        [bias_mirror_dummy XMbleed_dr $nfet $bleed_wf $bleed_l VSS] \
+        [bias_mirror_call XMcentre $nfet $centre_wf $centre_l 1 {VSS CENTRE_D} {VBN}] \
+        [bias_mirror_call XMcentre_sw $nfet $centre_sw_wf $centre_sw_l 1 {CENTRE_D SNR} {SEL_HI}]]
+    set row [bias_mirror_row n [expr {$ring_top - $margin}] 0.7 $calls [list 1 [expr {$main_nf / 2}] 0]]
+    set slots [bias_mirror_slots $row {SNF SNR VBN CENTRE_D}]
+    dict set slots VBPC [dict get $slots VBN]
+    dict set row slots $slots
+    dict set rows bleed $row
+    set ring_top [expr {min([dict get $row y1], [dict get $slots CENTRE_D] - 0.3) - $margin}]
+
+    # RCLAMP: UNIT SEGMENTS IN SERIES WITH A DUMMY AT EACH END
+    set segments [expr {$rclamp_count + 2}]
+    set pitch [expr {$rclamp_w + 0.21}]
+    set x [expr {-($segments * $pitch - 0.21) / 2.0}]
+    set box [device sky130_fd_pr__res_generic_po XRclamp $x 0 \
+        [list w $rclamp_w l $rclamp_unit nx $segments snake 0 guard 0 full_metal 1]]
+    set height [expr {[lindex $box 3] - [lindex $box 1]}]
+    select cell XRclamp
+    move s [snap_um [expr {[lindex $box 3] - $ring_top + $margin}]]um
+    select clear
+    set res_y1 [expr {$ring_top - $margin - $height}]
+    set res_y2 [expr {$ring_top - $margin}]
+    set res_x [lmap k [lsearch -all [lrepeat $segments x] x] {expr {[lindex $box 0] + $rclamp_w / 2.0 + $k * $pitch}}]
+    set res_bottom [expr {$res_y1 + 1.07}]
+    set res_top [expr {$res_y2 - 1.07}]
+    set res_ring [list 0 [expr {$res_y1 - $margin}] 0 $ring_top]
+
+    # TAP RINGS AND WELL
+    set left 1e9
+    set right -1e9
+    foreach name {mirror cascode pmisc} {
+        set left [expr {min($left, [dict get $rows $name x1] - $margin)}]
+        set right [expr {max($right, [dict get $rows $name x2] + $margin)}]
+    }
+    set top [expr {[dict get $rows mirror y2] + $margin}]
+    foreach name {mirror cascode pmisc} {
+        set bottom [expr {[dict get $rows $name y1] - $margin}]
+        dict set rows $name ring [list $left $bottom $right $top]
+        set top $bottom
+    }
+    set n_left $left
+    set n_right $right
+    set left [expr {min([lindex $res_x 0] - $rclamp_w / 2.0, 1e9) - $margin}]
+    set right [expr {[lindex $res_x end] + $rclamp_w / 2.0 + $margin}]
+    foreach name {nmisc clamp bleed} {
+        set left [expr {min($left, [dict get $rows $name x1] - $margin)}]
+        set right [expr {max($right, [dict get $rows $name x2] + $margin)}]
+    }
+    set top [expr {[dict get $rows nmisc y2] + [dict get $rows nmisc top_margin]}]
+    foreach name {nmisc clamp bleed} {
+        set bottom [expr {[dict get $rows $name y1] - $margin}]
+        if {$name eq "bleed"} {set bottom [lindex $res_ring 3]}
+        dict set rows $name ring [list $left $bottom $right $top]
+        set top $bottom
+    }
+    set res_ring [list $left [lindex $res_ring 1] $right [lindex $res_ring 3]]
+    set p_left $left
+    set p_right $right
+    foreach name {mirror cascode pmisc} {tap_ring n {*}[dict get $rows $name ring]}
+    foreach name {nmisc clamp bleed} {tap_ring p {*}[dict get $rows $name ring]}
+    tap_ring p {*}$res_ring
+    rect nwell [expr {$n_left - 0.3}] [expr {[lindex [dict get $rows pmisc ring] 1] - 0.3}] \
+        [expr {$n_right + 0.3}] [expr {[lindex [dict get $rows mirror ring] 3] + 0.3}]
+
+    # STRIPS, GATES AND SUPPLY DROPS
+    foreach {name supply} {mirror VDD cascode VDD pmisc VDD nmisc VSS clamp VSS bleed VSS} {
+        bias_mirror_strip_vias $name $supply
+        bias_mirror_gate_vias $name
+    }
+    dict for {name points} $drops {
+        set ring_bottom [lindex [dict get $rows $name ring] 1]
+        foreach point $points {
+            lassign $point x y
+            rect m1 [expr {$x - 0.115}] $ring_bottom [expr {$x + 0.115}] $y
+        }
+    }
+
+    # TRUNKS
+    set mirror [dict get $rows mirror]
+    set cascode [dict get $rows cascode]
+    set clamp [dict get $rows clamp]
+    set bleed [dict get $rows bleed]
+    set upper {mirror cascode}
+    set all {mirror cascode pmisc nmisc clamp bleed}
+    foreach k [lsearch -all [lrepeat $cascode_groups x] x] {
+        bias_mirror_trunk FUSE_S [bias_mirror_strip_x $cascode XMfusec_$k 2] $upper
+        bias_mirror_trunk REF_S [bias_mirror_strip_x $cascode XMrefc_$k 2] $upper
+    }
+    set inner [expr {$cascode_groups / 2}]
+    foreach k [list [expr {$inner - 1}] $inner] {
+        bias_mirror_trunk FUSE_D [bias_mirror_strip_x $cascode XMfusec_$k [expr {$group_nf / 2}]] {cascode clamp}
+        bias_mirror_trunk REF_D [bias_mirror_strip_x $cascode XMrefc_$k [expr {$group_nf / 2}]] {cascode clamp}
+    }
+    bias_mirror_trunk VBP_S [bias_mirror_strip_x $cascode XMinc $input_nf] $upper
+    bias_mirror_trunk CLB_S [bias_mirror_strip_x $cascode XMclampbc 0] $upper
+    set vbp [bias_mirror_trunk VBP 0 {mirror cascode pmisc nmisc}]
+    set vbpc_x [bias_mirror_strip_x $bleed XMbleed $main_nf]
+    set vbpc [bias_mirror_trunk VBPC $vbpc_x {cascode pmisc bleed}]
+    set vbn_x [bias_mirror_strip_x $bleed XMbleed 0]
+    bias_mirror_trunk VBN $vbn_x {mirror nmisc bleed}
+    set vclamp_x [bias_mirror_strip_x $cascode XMclampbc 1]
+    set vclamp [bias_mirror_trunk VCLAMP $vclamp_x {cascode nmisc clamp}]
+    bias_mirror_trunk VCLAMP [bias_mirror_strip_x $clamp XMreplica [expr {$replica_nf / 2 + 1}]] {clamp}
+    bias_mirror_trunk REP_S [bias_mirror_strip_x $clamp XMreplica 0] {clamp nmisc pmisc}
+    bias_mirror_trunk REP_1 3.0 {nmisc pmisc}
+    bias_mirror_trunk REP_2 4.5 {nmisc pmisc}
+    bias_mirror_trunk REP_3 [lindex $res_x 1] {nmisc} [list $res_bottom stack]
+    set ibias [bias_mirror_trunk IBIAS -12 {nmisc pmisc}]
+    set en [bias_mirror_trunk EN -13.5 {nmisc pmisc}]
+    set enb [bias_mirror_trunk ENB -15 {nmisc pmisc}]
+    bias_mirror_trunk VDD 12 {nmisc} [list [lindex [dict get $rows pmisc ring] 1] stack]
+    bias_mirror_trunk VSS 13.5 {pmisc} [list [lindex [dict get $rows nmisc ring] 3] stack]
+    set snf [bias_mirror_trunk SNF -30 {nmisc clamp bleed}]
+    set snr [bias_mirror_trunk SNR 30 {nmisc clamp bleed}]
+
+    bias_mirror_draw_tracks {clamp SNF SNR clamp FUSE_D REF_D bleed SNF SNR}
+
+    # RCLAMP WIRING
+    # Segment 1 takes REP_3 at its foot, the segments then zigzag, and the last one ends on VSS.
+    for {set k 1} {$k < $rclamp_count} {incr k} {
+        set y [expr {$k % 2 ? $res_top : $res_bottom}]
+        rect m1 [expr {[lindex $res_x $k] - 0.9}] [expr {$y - 0.4}] [expr {[lindex $res_x [expr {$k + 1}]] + 0.9}] [expr {$y + 0.4}]
+    }
+    set last [lindex $res_x $rclamp_count]
+    set end_y [expr {$rclamp_count % 2 ? $res_top : $res_bottom}]
+    set dummy_right [lindex $res_x end]
+    rect m1 [expr {$last - 0.9}] [expr {$end_y - 0.4}] [expr {$dummy_right + 0.9}] [expr {$end_y + 0.4}]
+    foreach x [list [lindex $res_x 0] $dummy_right] side [list [lindex $res_ring 0] [lindex $res_ring 2]] {
+        foreach y [list $res_top $res_bottom] {
+            rect m1 $side [expr {$y - 0.4}] $x [expr {$y + 0.4}]
+        }
+    }
+
+    # CCLAMP: MIM UNITS RIGHT OF THE ROWS, TOP PLATE ON VCLAMP, BOTTOM PLATE ON VSS
+    set unit_w [expr {double($cclamp_w) / $cclamp_split}]
+    set unit_l [expr {double($cclamp_l) / $cclamp_split}]
+    set cap_x [expr {max($n_right, $p_right) + 3.0}]
+    set cap_top [expr {[dict get $rows mirror y2] + $margin}]
+    # The generator centres the array on the point given.
+    set box [device sky130_fd_pr__cap_mim_m3_1 XCclamp $cap_x 0 \
+        [list w $unit_w l $unit_l nx $cclamp_split ny $cclamp_split wmax $unit_w lmax $unit_l]]
+    set shift_x [expr {$cap_x - [lindex $box 0]}]
+    set shift_y [expr {[lindex $box 3] - $cap_top}]
+    select cell XCclamp
+    move e [snap_um $shift_x]um
+    move s [snap_um $shift_y]um
+    select clear
+    set cx [expr {($cap_x + [lindex $box 2] + $shift_x) / 2.0}]
+    set cy [expr {$cap_top - ([lindex $box 3] - [lindex $box 1]) / 2.0}]
+    # Generator geometry of two by two units of side u: column centres at -(u/2 + 2.26) and
+    # u/2 + 0.8, row centres at -+(u/2 + 0.8), bottom plates out to u + 1.0 and bars to u + 1.6.
+    set u $unit_w
+    set stub_left [expr {$cx - $u / 2.0 - 2.26}]
+    set stub_right [expr {$cx + $u / 2.0 + 0.8}]
+    set bar_y [expr {$cy + $u + 2.5}]
+    # top plates: the generator joins each column, a fourth metal bar above joins the columns
+    foreach x [list $stub_left $stub_right] {
+        rect m4 [expr {$x - 0.26}] [expr {$cy + $u + 1.0}] [expr {$x + 0.26}] [expr {$bar_y + 0.3}]
+    }
+    rect m4 [expr {$stub_left - 0.26}] [expr {$bar_y - 0.3}] [expr {$stub_right + 0.26}] [expr {$bar_y + 0.3}]
+    set low [expr {max([lindex $vclamp 0], $cy + 2.0)}]
+    set high [expr {min([lindex $vclamp 1], $cy + $u - 1.0)}]
+    if {$low > $high} {error "bias_mirror: VCLAMP trunk misses the top plate"}
+    set y [expr {($low + $high) / 2.0}]
+    via3 $vclamp_x $y
+    wire m4 0.8 $vclamp_x $y $stub_left $y
+    # bottom plates: third metal under the lower units, out to the substrate ring
+    set y [expr {$cy - $u - 1.3}]
+    set plate_left [expr {$cx - $u - 2.46}]
+    rect m3 $plate_left [expr {$y - 0.3}] [expr {$cx + $u + 2.46}] [expr {$y + 0.6}]
+    wire m3 0.6 $p_right $y $plate_left $y
+    via_stack $p_right $y
+
+    # PORTS
+    pin VDD m1 0 [lindex [dict get $rows mirror ring] 3]
+    pin VSS m1 0 [lindex $res_ring 1]
+    pin IBIAS m3 -12 [lindex $ibias 1]
+    pin EN m3 -13.5 [lindex $en 1]
+    pin ENB m3 -15 [lindex $enb 1]
+    pin SEL_HI m2 [bias_mirror_gate_x $bleed XMcentre_sw 0] [dict get $bleed pad_y]
+    pin SNF m3 -30 [lindex $snf 0]
+    pin SNR m3 30 [lindex $snr 0]
+    pin VBP m3 0 [lindex $vbp 1]
+    pin VBPC m3 $vbpc_x [lindex $vbpc 1]
+
+    write_cell bias_mirror
+}
+
 # MAIN
 draw_sense_latch
 draw_ref_select
 draw_preamp
-# bias_mirror is drawn on the same COMMON procs
-if {[info procs draw_bias_mirror] ne ""} {
-    draw_bias_mirror
-}
+draw_bias_mirror
 quit -noprompt
