@@ -1,9 +1,11 @@
 CONFIG := signoff/efuse_read.toml
 CORNER ?= tt
 PYTHON ?= python3
+COUNT ?= 8
+SIZE_JOBS ?= 3
 BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low trip_high offset preamp_gain column_bbm
 
-.PHONY: setup generate $(BENCHES) signoff size test check layout crossings
+.PHONY: setup generate $(BENCHES) signoff size size-layout test check layout crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,7 +25,11 @@ signoff: layout
 
 # SCHEMATIC STAGE OF THE SIZER
 size:
-	$(PYTHON) sizing/size.py
+	$(PYTHON) sizing/size.py --first 5 --rounds 1 --per-round 4 --jobs $(SIZE_JOBS)
+
+# LAYOUT STAGE OF THE SIZER, THE BEST SCHEMATIC CANDIDATES DRAWN AND EXTRACTED, e.g. make size-layout COUNT=3
+size-layout:
+	$(PYTHON) sizing/size_layout.py --count $(COUNT) --seed 1 --jobs $(SIZE_JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before the first circuit, and a second review of the plan and the
-specification followed. Each finding is worked through a concrete case. The table keeps the
+specification followed. The first cut was then reviewed block by block with its crossings run (D1
+to D7), and the plan of the drawn-core and model stages was read against the sign-off tool's
+manual (F1 to F5; F2 and F3 belong to the model stage). Each finding is worked through a concrete case. The table keeps the
 failing case, its severity, what the design does about it and the test or run that covers it.
 Figures in the last column are schematic, from the runs named there.
 
@@ -74,9 +76,8 @@ Figures in the last column are schematic, from the runs named there.
    * - R8
      - The res-high, 125 C crossing. Margin-high lands near 5.04 kOhm and the open fuse near 0.63 V.
      - misses two rows at a crossing outside CI
-     - Not run yet. The larger bleed and the smaller series drop both move this crossing the right
-       way. It is listed as pending (crossings).
-     - To be recorded before the corners close.
+     - Run, and mended as D1. It is kept as two project rows.
+     - trip_margin_high_res_high_hot and fuse_voltage_res_high_hot, and the crossing record.
    * - C1
      - Diode loads cannot give a gain of 3 at the output level that margin-low needs. With pair and
        diodes at equal current the gain is the ratio of their gm/Id, which at 125 C forces a diode
@@ -104,3 +105,81 @@ Figures in the last column are schematic, from the runs named there.
        the reported bit's expected value inverted, and count a pass over all 64 addresses as the
        second check of that setting.
      - Pending with the sequencer (sequencer, scan_second_check).
+   * - D1
+     - ss, res high, 1.62 V, 125 C: 29 of 40 margin-high samples tripped above 5 kOhm and the open
+       fuse sat at 0.618 V. The reference branch itself sat at the clamp ceiling, so the trip
+       followed the clamps, not the tap.
+     - misses trip_margin_high and fuse_voltage at a crossing
+     - Mirror 200 uA against a 102 uA bleed, clamps w=128, 1.5 extra bleed units on the reference
+       side at margin-high (trip centred at about 0.91 of the tap), switches twice as wide, a clamp
+       gate from a replica stack that copies the reference path, 8 pF on VCLAMP. The window
+       budget and the attempts are in the margin-high window note.
+     - Project rows trip_margin_high_res_high_hot (40 samples) and fuse_voltage_res_high_hot at
+       ss_cold with temp 125.
+   * - D2
+     - ff, 1.62 V, 125 C: preamp gain 2.07 at margin-low. The pair keeps only about 0.18 V of VSD
+       and leaves saturation, because its source follows the input while the diode loads hold the
+       output near 0.49 V.
+     - misses an own row at a crossing
+     - A cross-coupled lvt pair at half the diode width in parallel with the diode loads cancels
+       half of their conductance and doubles the gain. Wider diodes and longer pairs were tried
+       first and lost more gain elsewhere than they gained there.
+     - Project row preamp_gain_margin_low_fast_low_supply (ff_hot at 1.62 V), and the other three
+       gain rows.
+   * - D3
+     - ff_hot: access 21.9 ns, of which 18.9 ns was the latch resolving an input that the barely met
+       setup left it.
+     - wrong figure
+     - Access is the least setup + clock-to-DOUT over the clock placements tried: every passing
+       setup of the search and three later ones (1, 3 and 8 ns after the least). t_AS and t_CQ are
+       printed at that placement, and t_as_min_ns beside them.
+     - access_time and access_time_fast; known-answer tests of the choice (the least sum is neither
+       the least setup nor the least clock-to-DOUT, both orders, a twice-as-slow latch, a missing
+       clock-to-DOUT).
+   * - D4
+     - The offset at 0.08 V was 2.66 mV at ff_hot, from one run by hand.
+     - unguarded figure near its limit
+     - Now a row. With the doubled preamp gain the latch's share fell.
+     - Project row offset_sigma_margin_levels, 40 samples at 0.08 V and 0.47 V at every corner.
+   * - D5
+     - The sizer scored tt only, and its optimum widened the margin-high spread at sf_hot.
+     - sizer blind to the worst corner
+     - Constraints on the margin-high trip and the fuse voltage at sf_hot and at the res-high,
+       125 C crossing.
+     - sizing/results.csv.
+   * - D6
+     - pytest skipped the ngspice tests when ngspice was missing.
+     - a check that can't run passed
+     - The skip marks are gone, and a test fails when ngspice or the kit is missing.
+     - tests/test_tools.py and the measurement tests.
+   * - D7
+     - read_control, row_driver and column_mux were taken over without a designer's read.
+     - unreviewed blocks
+     - Read. The decode and enables are as the ports table says; the select, word-line and column
+       drivers were doubled with the switches they drive. The column selects break before they
+       make by skewed drivers only, with 40 to 80 ps to spare (waveform in column_bbm.png, ss_cold
+       and ff_hot), so the margin is thin but held.
+     - Project row column_break_before_make at every corner.
+   * - F1
+     - A drawn block is simulated from its extraction, so the bleed fault that edited only its
+       schematic changed nothing that was simulated, and after the redesign the patch no longer
+       applied.
+     - broke the faults check
+     - The fault now ties the fuse-side bleed's drain to VSS in the schematic and in the layout
+       script alike (LVS still matches), and its entry rebuilds the layout.
+     - signoff's faults check on fuse_voltage.
+   * - F4
+     - signoff extract refuses a layout whose sizes differ from its configuration's schematic, and
+       parallel workers share its default output folders.
+     - blocked the layout stage
+     - Each candidate of the layout stage has its own schematic and layout under build/, named
+       through [vars] in a sizing configuration outside signoff/, and each worker its own folders.
+     - sizing/results_layout.csv.
+   * - F5
+     - The trip searches quit when they did not bracket, so a trip beyond 3 to 5 kOhm gave no
+       figure at all.
+     - no best figure for pending or the sizer
+     - The searches span 0.4 to 2.5 times the tap with 10 or 11 halvings (about 4 Ohm, 1 Ohm at
+       margin-low) and always print trip_ohm. A trip beyond the span prints the span's edge, which
+       lies beyond the limit on that side, and inverted reads stop the run.
+     - Every trip row and both crossing rows.

@@ -4,10 +4,10 @@
 * INP above INN pulls LATN low first, which sets the SR latch and gives DOUT = 1.
 XMtail TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail switch, several times the pair current
 * Each input device is two single fingers, drawn as a cross-quad.
-XMinp_a DIP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; lvt, the preamp output sits near an NMOS VT
-XMinp_b DIP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; W x L = 4 um2 a side for about 5 mV sigma
-XMinn_a DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; lvt, the preamp output sits near an NMOS VT
-XMinn_b DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 ; W x L = 4 um2 a side for about 5 mV sigma
+XMinp_a DIP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, the preamp output sits near an NMOS VT
+XMinp_b DIP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; W x L = 4 um2 a side for about 5 mV sigma
+XMinn_a DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, the preamp output sits near an NMOS VT
+XMinn_b DIN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; W x L = 4 um2 a side for about 5 mV sigma
 XMcnp LATN LATP DIP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration
 XMcnn LATP LATN DIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration
 XMcpp LATN LATP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration
