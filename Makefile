@@ -16,7 +16,7 @@ generate:
 	$(PYTHON) scripts/make_benches.py
 
 # ONE BENCH AT ONE CORNER, e.g. make read CORNER=ss_cold
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # WHOLE SIGN-OFF OF EVERY CONFIGURATION

@@ -749,7 +749,7 @@ proc draw_preamp {} {
     # SIZES
     set pair_w [env_or PAIR_W 70]
     set pair_l [env_or PAIR_L 1.5]
-    set mirror_l [env_or MIRROR_L 1]
+    set mirror_l [env_or MIRROR_L 1.25]
     # pair fingers near 10 um, a multiple of four per side so that the ABBA row is a palindrome
     set pair_nf [expr {4 * max(1, round($pair_w / 40.0))}]
     set size [dict create \
@@ -1250,9 +1250,9 @@ proc bias_mirror_abba {count} {
 
 proc draw_bias_mirror {} {
     # SIZES
-    set mirror_l [env_or MIRROR_L 1]
-    set clamp_w [env_or CLAMP_W 128]
-    set clamp_l [env_or CLAMP_L 0.5]
+    set mirror_l [env_or MIRROR_L 1.25]
+    set clamp_w [env_or CLAMP_W 96]
+    set clamp_l [env_or CLAMP_L 0.35]
     set size [dict create \
         branch     [list w 160 l $mirror_l nf 40] \
         input      [list w 8 l $mirror_l nf 2] \
@@ -1260,7 +1260,7 @@ proc draw_bias_mirror {} {
         clampb     [list w 20 l $mirror_l nf 5] \
         cas        [list w 2 l [expr {2.5 * $mirror_l}] nf 1] \
         clamp      [list w $clamp_w l $clamp_l nf [expr {int(round($clamp_w / 4.0))}]] \
-        replica    [list w [expr {$clamp_w / 8.0}] l $clamp_l nf [expr {max(1, int(round($clamp_w / 32.0)))}]] \
+        replica    [list w [expr {$clamp_w / 8.0}] l $clamp_l nf [expr {2 * max(1, int(floor($clamp_w / 64.0 + 0.5)))}]] \
         bleed      [list w 144 l 2 nf 18] \
         nref       [list w 8 l 2 nf 1] \
         cas_n      [list w 8 l 2 nf 1] \

@@ -52,10 +52,17 @@ def clamp_fingers(width):
     return int(fingers)
 
 
+def replica_fingers(width):
+    # an even count keeps the replica's middle strip on the block's centre line, where draw_bias_mirror
+    # runs VBP; same rule and rounding as there, from the clamp width (8 times the replica's)
+    return 2 * max(1, math.floor(width * 8 / 64 + 0.5))
+
+
 # finger count of a sized device from its new width, as the layout draws it
 FINGERS = [
     ("preamp", r"XMin[pn]", pair_fingers),
-    ("bias_mirror", r"XMclamp[fr]|XMreplica", clamp_fingers),
+    ("bias_mirror", r"XMclamp[fr]", clamp_fingers),
+    ("bias_mirror", r"XMreplica", replica_fingers),
 ]
 
 # CORNERS

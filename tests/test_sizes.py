@@ -5,7 +5,7 @@ import pytest
 
 from sizing import size
 
-PRESENT = {"pair_w": 70, "pair_l": 1.5, "mirror_l": 1, "clamp_w": 128, "clamp_l": 0.5}
+PRESENT = {"pair_w": 70, "pair_l": 1.5, "mirror_l": 1.25, "clamp_w": 96, "clamp_l": 0.35}
 
 
 def device(text, name):
@@ -38,7 +38,7 @@ def test_present_sizes_are_among_the_choices():
 
 
 def test_fingers_follow_the_layout(ip_copy):
-    size.apply_sizes({"pair_w": 56, "pair_l": 2, "mirror_l": 1.25, "clamp_w": 96, "clamp_l": 0.35}, ip_copy)
+    size.apply_sizes({"pair_w": 56, "pair_l": 2, "mirror_l": 0.8, "clamp_w": 160, "clamp_l": 0.5}, ip_copy)
     preamp = (ip_copy / "preamp.spice").read_text()
     mirror = (ip_copy / "bias_mirror.spice").read_text()
 
@@ -47,16 +47,17 @@ def test_fingers_follow_the_layout(ip_copy):
     assert (attribute(pair, "w"), attribute(pair, "l"), attribute(pair, "nf")) == (56, 2, 4)
     assert attribute(pair, "ad") == pytest.approx(0.29 * 14 * 3, rel=1e-3)
 
-    # clamps and replica at 4 um fingers, replica 1/8 of a clamp
-    for name, width, fingers in (("XMclampf", 96, 24), ("XMclampr", 96, 24), ("XMreplica", 12, 3)):
+    # clamps at 4 um fingers; the replica, 1/8 of a clamp, in an even count (160 / 64 rounds to 3)
+    for name, width, fingers in (("XMclampf", 160, 40), ("XMclampr", 160, 40), ("XMreplica", 20, 6)):
         line = device(mirror, name)
-        assert (attribute(line, "w"), attribute(line, "l"), attribute(line, "nf")) == (width, 0.35, fingers)
-        assert attribute(line, "pd") == pytest.approx(2 * (4 + 0.29) * (fingers // 2 + 1), rel=1e-3)
+        assert (attribute(line, "w"), attribute(line, "l"), attribute(line, "nf")) == (width, 0.5, fingers)
+        finger = width / fingers
+        assert attribute(line, "pd") == pytest.approx(2 * (finger + 0.29) * (fingers // 2 + 1), rel=1e-3)
 
     # mirror length on the mirror, its cascode bias at 2.5 times, and the preamp's tail
-    assert attribute(device(mirror, "XMfuse"), "l") == 1.25
-    assert attribute(device(mirror, "XMcas"), "l") == pytest.approx(3.125)
-    assert attribute(device(preamp, "XMtail"), "l") == 1.25
+    assert attribute(device(mirror, "XMfuse"), "l") == 0.8
+    assert attribute(device(mirror, "XMcas"), "l") == pytest.approx(2.0)
+    assert attribute(device(preamp, "XMtail"), "l") == 0.8
     assert attribute(device(mirror, "XMbleedf"), "l") == 2
 
 

@@ -5,26 +5,30 @@ from 1.62 to 1.98 V over -40 to 125 C on the SKY130 1.8 V devices. A read compar
 fuse with a poly reference of 2 kOhm and returns DOUT = 1 for a blown fuse. A margin-read mode
 for the production tester moves the reference to 500 Ohm (margin-low) or 4 kOhm (margin-high).
 
-Two matched branches each force 100 uA at the trip, one through the selected fuse and one through
-the selected reference tap, with the same stack of series devices in both. A PMOS-input
-preamplifier amplifies the difference of the two sense nodes and an NMOS-input StrongARM latch
-decides on the rising edge of CLK.
+Two matched branches each force about 100 uA at the trip, one through the selected fuse and one
+through the selected reference tap, with the same stack of series devices in both. At margin-high
+the reference side takes 1.5 more bleed units, which centres that trip at about 0.91 of the
+4 kOhm tap in its 3 to 5 kOhm window. A PMOS-input preamplifier with cross-coupled diode loads
+amplifies the difference of the two sense nodes and an NMOS-input StrongARM latch decides on the
+rising edge of CLK. The core (bias_mirror, ref_select, preamp and sense_latch) is drawn in Magic
+from the kit's device generators by one script, layout/core.tcl, and every row is judged on its
+extraction.
 
 ```
             IBIAS (10 uA sink)                         CLK
                  |                                       |
   +--------------v---------------+   SNF   +---------+  |  +-------------+
   | bias_mirror                  |-------->| preamp  |--+->| sense_latch |--> DOUT
-  | 2:30 low-voltage cascode PMOS|   SNR   | PMOS in,|====>| StrongARM + |
+  | 2:40 low-voltage cascode PMOS|   SNR   | PMOS in,|====>| StrongARM + |
   | mirror, 2 NMOS clamps, clamp |-------->| diode   |     | SR latch    |
-  | gate, 51 uA bleeds, enable   |         | loads   |     +-------------+
+  | gate, 102 uA bleeds, enable  |         | loads   |     +-------------+
   +------+----------------+------+         +---------+
          | SNF            | SNR
   +------v--------+  +----v---------------+       +--------------+
   | column_mux    |  | ref_select          |      | read_control |<-- RDEN, MARGIN[1:0], CLK
   | 4:16 decode,  |  | 500 / 2k / 4k poly, |<-----| enables, one-hot margin select, clock gate
   | 16 TGs, common|  | TG select, replica  |      +--------------+
-  | TG            |  | column TG and access|
+  | TG, BL holds  |  | column TG and access|
   +------+--------+  +--------------------+
          | BL[15:0]
   +------v---------------------------+      +-------------------+
@@ -80,8 +84,9 @@ its flow are not built yet, and they stand in signoff/pending with the other unb
 
 ## Running it
 
-The project needs ngspice and the SKY130 PDK under PDK_ROOT (sky130A), and `signoff`, the sign-off
-tool that judges the benches against the locked limits. Only a run whose last line is SIGNOFF PASS
+The project needs ngspice, Magic and the SKY130 PDK under PDK_ROOT (sky130A), and `signoff`, the
+sign-off tool that judges the benches, the drawn blocks' DRC and LVS, and the extracted netlists
+against the locked limits. Only a run whose last line is SIGNOFF PASS
 is signed off. While rows and parts of the specification are still missing, `signoff run` ends
 SIGNOFF OPEN and lists them from signoff/pending.
 
@@ -92,18 +97,23 @@ make setup read     # main job: the 64-bit pattern read at tt
 make setup check    # tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (benches: read, checkerboard, access,
-fuse_voltage, standby, trip_normal, trip_low, trip_high, offset, preamp_gain). `make size` runs the
-sizer, `make generate` rewrites the generated netlist and decks, and `bash .ci/run` is the CI job.
+`make layout` draws the core into build/layout. `make BENCH CORNER=ss_cold` runs one bench at one
+corner on the extracted core (benches: read, checkerboard, access, fuse_voltage, standby,
+trip_normal, trip_low, trip_high, offset, preamp_gain, column_bbm). `make crossings` runs each
+short bench once at the crossing corners of crossings/efuse_read.toml. `make size` runs the sizer
+on the schematics and `make size-layout` draws, extracts and scores its best candidates again.
+`make generate` rewrites the generated netlist and decks, and `bash .ci/run` is the CI job.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top efuse_read.spice, which only wires them |
-| bench/ | ngspice decks, one a bench; all but offset.sp are written by scripts/make_benches.py |
-| scripts/ | generators of bench/ and of ip/fuse_array.spice |
-| sizing/ | schematic stage of the sizer, its scorer, and results.csv of its last run |
-| signoff/ | the locked limits (copied unchanged), the configuration, and pending |
+| layout/ | core.tcl, the Magic script that draws bias_mirror, ref_select, preamp and sense_latch |
+| bench/ | ngspice decks, one a bench; offset.sp, column_bbm.sp, bias_mirror_alone.sp, ref_select_alone.sp and preamp_alone.sp are hand-written, the rest are written by scripts/make_benches.py |
+| scripts/ | generators of bench/ and of ip/fuse_array.spice, and the plot scripts |
+| sizing/ | the sizer's schematic and layout stages, its scorer, the layout stage's configuration, and the results of their last runs |
+| signoff/ | the locked limits (copied unchanged), the read path's configuration (kind models), one analog configuration a drawn block, and pending |
+| crossings/ | the crossing corners' configuration and the runner of `make crossings` |
 | tests/ | pytest tests, tests/faults/ (planted faults as patches) |
-| doc/ | design review table (design_review.rst), offset record, design failure notes (failures/), sequencer description |
+| doc/ | design review table, margin-high window note, crossings record, sizing record, offset record, design failure notes (failures/), plots, sequencer description |
