@@ -115,7 +115,8 @@ Figures in the last column are schematic, from the runs named there.
        gate from a replica stack that copies the reference path, 8 pF on VCLAMP. The window
        budget and the attempts are in the margin-high window note.
      - Project rows trip_margin_high_res_high_hot (40 samples) and fuse_voltage_res_high_hot at
-       ss_cold with temp 125.
+       ss_cold with temp 125. On the extracted core the fuse voltage holds (0.585 V) and one of 40
+       trip samples does not (5076 Ohm), so that row is pending.
    * - D2
      - ff, 1.62 V, 125 C: preamp gain 2.07 at margin-low. The pair keeps only about 0.18 V of VSD
        and leaves saturation, because its source follows the input while the diode loads hold the

@@ -48,15 +48,17 @@ Budget (schematic, DC sweeps with the kit's HSPICE behaviour, and signoff sim at
      - 8 pF of MIM on VCLAMP instead of 4 pF
    * - Largest fuse voltage in the fuse_voltage bench
      - 0.618 V
-     - 0.599 V
+     - 0.599 V (0.585 V extracted, with the sizer's optimum)
      -
 
 The figures of the first column are from signoff sim on the landed first cut. Those of the second
-come from the attempts listed below, schematic, at the crossing. The trip rows hold with room at the
+come from the attempts listed below, schematic, at the crossing, before the sizer's optimum. The trip rows hold with room at the
 locked corners (3.29 to 4.44 kOhm over the five corners with 40 samples, run_schematic2 below), and
-the crossing rows hold with little room, so they are kept as project rows
-(trip_margin_high_res_high_hot and fuse_voltage_res_high_hot) and their extracted figures are in
-the README.
+the crossing rows hold with little room on the schematic, so they are kept as project rows
+(trip_margin_high_res_high_hot and fuse_voltage_res_high_hot). On the extracted core with the
+sizer's optimum the fuse voltage there improved to 0.585 V, but one of 40 margin-high samples
+tripped at 5076 Ohm. The sizer scored this corner without mismatch, and the shorter clamps
+(l=0.35) match worse, so one sample's ceiling met its sense level. That row is unmet and pending.
 
 Attempts, each at ss, res high, 1.62 V and 125 C, 40 samples for the trip, schematic:
 
@@ -75,9 +77,13 @@ Attempts, each at ss, res high, 1.62 V and 125 C, 40 samples for the trip, schem
    * - the same with 1.5 centring units and Rclamp l=680
      - 4567 to 4805 Ohm, sigma 58 Ohm
      - 0.609 V
-   * - the same with 8 pF on VCLAMP (the design)
+   * - the same with 8 pF on VCLAMP
      - 4567 to 4805 Ohm, sigma 58 Ohm
      - 0.599 V
+   * - the design: bleed units at W/L 4, the sizer's optimum (mirror L 1.25, clamps w=96
+       l=0.35), bit-line holds; extracted core, CI run of commit f146ce2
+     - 4617 to 5076 Ohm, one sample over 5 kOhm (unmet, pending)
+     - 0.585 V
 
 Two attempts were dropped. Rclamp l=650 with 8 pF gave 0.581 V but let the ceiling cross the sense
 level in some samples (up to 5240 Ohm). An lvt shunt that pulls an open sense node down once the

@@ -9,5 +9,5 @@ Cause. The kit's models are binned on the finger width, so a 2 um finger is not 
 device as a 4 um one, although W and L are unchanged.
 
 Fix. The loads keep one finger each (nf=1) and are drawn as two mirrored fingers on a shared
-source with dummies at both ends. The extracted margin-low gain at ff_hot is 3.10. Any later
+source with dummies at both ends. The extracted margin-low gain at ff_hot was 3.10 then, and 6.08 with the cross-coupled loads (CI run of commit f146ce2). Any later
 change to the load or sink fingers must be rerun at ff_hot, because the margin is thin.

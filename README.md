@@ -56,31 +56,61 @@ while CLK is low.
 
 ## Results
 
-All figures are schematic (no block is drawn yet), from the CI job's `signoff run
-signoff/efuse_read.toml` unless the last column says otherwise. Trip rows with samples give the
-range of 40 fixed-seed mismatch samples.
+The extracted figures come from the CI job (`bash .ci/run` in a fresh clone of commit f146ce2,
+`signoff run` on every configuration in signoff/): the read path's rows from
+signoff/efuse_read.toml, in which bias_mirror, ref_select, preamp and sense_latch are simulated
+from their Magic extraction (capacitance) and the other blocks from their schematics. signoff
+words such mixed runs as "on the schematic". Each block's own row comes from its analog
+configuration: bias_mirror's from the same CI job, the other three from `signoff run
+signoff/BLOCK.toml` on the work tree of that commit, because the CI job stopped after
+efuse_read.toml, which failed on trip_margin_high_res_high_hot before that row was listed as
+pending. The schematic figures beside them come from
+`signoff run signoff/efuse_read.toml` on the schematics of commit 2e52e59, before the bleed units
+were resized, the sizer's optimum was taken and the bit-line holds were added, so they describe an
+earlier state of the same circuit; no schematic run of the final sizes was completed. Rows with
+samples give the range of 40 fixed-seed mismatch samples. Rows marked (project) are the project's
+own; the crossings are in the crossings record under doc/.
 
-| Row | Limit | Worst | Corner | Run |
+| Row | Limit | Extracted: worst (where); least to greatest | Schematic, commit 2e52e59 | Status |
 |---|---|---|---|---|
-| read_pattern | 64 bits | 64 | tt (64 at all five corners) | signoff run; other corners by signoff sim |
-| checkerboard | 128 bits | 128 | every corner | signoff run |
-| trip_normal | 1 to 4 kOhm | 1879 to 2207 Ohm | fs_cold, ss_cold | signoff run |
-| trip_margin_low | 300 to 800 Ohm | 423 to 573 Ohm | ff_hot, ss_cold | signoff run, 40 samples |
-| trip_margin_high | 3 to 5 kOhm | 3707 to 4793 Ohm | ff_hot, sf_hot | signoff run, 40 samples |
-| offset_sigma | 3 mV | 2.16 mV | ff_hot | signoff run, 40 samples at 0.23 V |
-| access_time | 40 ns | 21.9 ns | ff_hot | signoff run |
-| access_time_fast (stretch) | 20 ns | 21.9 ns, missed | ff_hot | signoff run |
-| fuse_voltage | 0.6 V | 0.579 V | sf_hot | signoff run |
-| supply_current | 600 uA | 387 uA | tt (389 uA at ff_hot) | signoff run; other corners by signoff sim |
-| standby_current (stretch) | 1 uA | 0.86 uA | ff_hot | signoff run |
-| preamp_gain_margin_low (project) | at least 3 | 3.08 | ff_hot | signoff run |
-| preamp_gain_normal (project) | at least 3 | 4.20 | ff_hot | signoff run |
-| preamp_gain_margin_high (project) | at least 3 | 4.46 | ff_hot | signoff run |
-| wake_up (project) | 1000 ns | 444 ns | ss_cold | signoff run |
+| read_pattern | at least 64 bits | 64 bits (tt); 64 to 64 | 64 bits (tt) | met |
+| checkerboard | at least 128 bits | 128 bits (tt); 128 to 128 | 128 bits (tt) | met |
+| trip_normal | at least 1000, at most 4000 Ohm | 1893.1 Ohm (fs_cold); 1893.1 to 2204.8 | 1893.1 Ohm (fs_cold) | met |
+| trip_margin_low | at least 300, at most 800 Ohm | 438.4 Ohm (fs_cold sample 17); 438.4 to 598.36 | 436.35 Ohm (fs_cold sample 30) | met |
+| trip_margin_high | at least 3000, at most 5000 Ohm | 3390.3 Ohm (fs_cold sample 11); 3390.3 to 4222.9 | 3291.9 Ohm (fs_cold sample 30) | met |
+| offset_sigma | at most 3 mV | 1.4551 mV (fs_cold, sigma of 40 samples); 1.4198 to 1.4551 | 1.7337 mV (ff_hot, sigma of 40 samples) | met |
+| access_time | at most 40 ns | 14.522 ns (ss_cold); 12.011 to 14.522 | 12.289 ns (ss_cold) | met |
+| access_time_fast | at most 20 ns | 14.522 ns (ss_cold); 12.011 to 14.522 | 12.289 ns (ss_cold) | met (stretch) |
+| fuse_voltage | at most 0.6 V | 0.52857 V (sf_hot); 0.45253 to 0.52857 | 0.5376 V (sf_hot) | met |
+| supply_current | at most 600 uA | 498.5 uA (tt); 498.5 to 498.5 | 495.47 uA (tt) | met |
+| standby_current | at most 1 uA | 0.86733 uA (ff_hot); 0.86733 to 0.86733 | 0.86392 uA (ff_hot) | met (stretch) |
+| preamp_gain_margin_low (project) | at least 3 V/V | 6.077 V/V (ff_hot); 6.077 to 10.195 | 6.0232 V/V (ff_hot) | met |
+| preamp_gain_normal (project) | at least 3 V/V | 8.7816 V/V (ff_hot); 8.7816 to 10.404 | 8.7261 V/V (ff_hot) | met |
+| preamp_gain_margin_high (project) | at least 3 V/V | 9.4366 V/V (fs_cold); 9.4366 to 10.949 | 9.4713 V/V (ff_hot) | met |
+| preamp_gain_margin_low_fast_low_supply (project) | at least 3 V/V | 3.8567 V/V (ff_hot vdd=1.62); 3.8567 to 3.8567 | 3.8181 V/V (ff_hot vdd=1.62) | met |
+| trip_margin_high_res_high_hot (project) | at least 3000, at most 5000 Ohm | 5076.1 Ohm (ss_cold temp=125 sample 21); 4616.7 to 5076.1 | 4805.4 Ohm (ss_cold temp=125 sample 14) | missed, pending |
+| fuse_voltage_res_high_hot (project) | at most 0.6 V | 0.58519 V (ss_cold temp=125); 0.58519 to 0.58519 | 0.59894 V (ss_cold temp=125) | met |
+| fuse_voltage_slow_cold_high_supply (project) | at most 0.6 V | 0.5223 V (ss_cold vdd=1.98); 0.5223 to 0.5223 | not run | met |
+| fuse_voltage_res_high_hot_high_supply (project) | at most 0.6 V | 0.61397 V (ss_cold temp=125 vdd=1.98); 0.61397 to 0.61397 | not run | missed, pending |
+| offset_systematic (project) | at least -1.5, at most 1.5 mV | 0.29297 mV (ff_hot); -0.17578 to 0.29297 | not run | met |
+| offset_sigma_margin_levels (project) | at most 3 mV | 1.5947 mV (ff_hot level=0.08, sigma of 40 samples); 1.405 to 1.5947 | 1.8513 mV (ff_hot level=0.08, sigma of 40 samples) | met |
+| wake_up (project) | at most 1000 ns | 825.68 ns (ss_cold); 769.29 to 825.68 | 709.55 ns (ss_cold) | met |
+| column_break_before_make (project) | at least 0 ns | 0.04 ns (tt); 0.04 to 0.08 | 0.04 ns (tt) | met |
+| bias_mirror: i_snf (block) | at least 90, at most 110 uA | 109.41 uA (tt); 108.53 to 109.41 | not run | met |
+| ref_select: r_nom (block) | at least 1700, at most 2600 Ohm | 1986.2 Ohm (ff_hot); 1986.2 to 2293.8 | not run | met |
+| preamp: gain_low (block) | at least 3 V/V | 6.0706 V/V (ff_hot); 6.0706 to 10.196 | not run | met |
+| sense_latch: t_cq (block) | at most 25 ns | 3.8 ns (ss_cold); 3.3 to 3.8 | not run | met |
 
-Offsets at the margin-low and margin-high sense levels are in the offset record under doc/,
-at most 2.66 mV (ff_hot, 0.08 V). The rows of the model, the scans, the sequencer's reset test and
-its flow are not built yet, and they stand in signoff/pending with the other unbuilt parts.
+The rows of the model, the scans, the sequencer's reset test and its flow are not built yet and
+stand in signoff/pending with the other unbuilt parts, as do the two unmet crossing rows
+(trip_margin_high_res_high_hot and fuse_voltage_res_high_hot_high_supply).
+
+| Drawn block | Area (um2) | DRC (KLayout, Magic) | LVS | Layout |
+|---|---|---|---|---|
+| bias_mirror | 17654 | 0, 0 | match | doc/layout/bias_mirror.png |
+| ref_select | 4669 | 0, 0 | match | doc/layout/ref_select.png |
+| preamp | 1745 | 0, 0 | match | doc/layout/preamp.png |
+| sense_latch | 325 | 0, 0 | match | doc/layout/sense_latch.png |
 
 ## Running it
 
@@ -96,6 +126,10 @@ On a fresh machine, from the project's root:
 make setup read     # main job: the 64-bit pattern read at tt
 make setup check    # tests: pytest, then signoff run on every configuration in signoff/
 ```
+
+The CI job took 69.6 min of wall time and 316 CPU-minutes on an 8-core machine (commit f146ce2),
+which is over the 30-minute aim and would not fit a 2-core machine's 120 minutes (listed in
+signoff/pending as ci_time).
 
 `make layout` draws the core into build/layout. `make BENCH CORNER=ss_cold` runs one bench at one
 corner on the extracted core (benches: read, checkerboard, access, fuse_voltage, standby,
