@@ -63,6 +63,10 @@ while change lt length(changes)
     echo "break-before-make not measured: new column of change $&change never conducts"
     quit 1
   end
+  if vecmax(old_on) = 0
+    echo "break-before-make not measured: old column of change $&change never conducts"
+    quit 1
+  end
   let last_old = vecmax(old_on * index_all)
   let first_new = length(time) - vecmax(new_on * (length(time) - index_all))
   let gap = time[first_new] - time[last_old]
