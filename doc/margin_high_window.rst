@@ -18,7 +18,9 @@ Three terms must fit between that level and 0.6 V:
 - the kick that a column change from an intact to an open fuse gives VCLAMP through the clamp's
   gate capacitance.
 
-Budget (schematic, DC sweeps with the kit's HSPICE behaviour, and signoff sim at the crossing):
+Budget (schematic, from DC sweeps with the kit's HSPICE behaviour and from signoff sim at the crossing,
+run on variant netlists in a scratch configuration under build/ that was not committed; the last
+row of the attempts table is the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +62,8 @@ sizer's optimum the fuse voltage there improved to 0.585 V, but one of 40 margin
 tripped at 5076 Ohm. The sizer scored this corner without mismatch, and the shorter clamps
 (l=0.35) match worse, so one sample's ceiling met its sense level. That row is unmet and pending.
 
-Attempts, each at ss, res high, 1.62 V and 125 C, 40 samples for the trip, schematic:
+Attempts, each at ss, res high, 1.62 V and 125 C, 40 samples for the trip. The first four are
+schematic, from signoff sim on the scratch variants above; the last is the CI run:
 
 .. list-table::
    :header-rows: 1

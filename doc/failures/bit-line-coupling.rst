@@ -11,5 +11,5 @@ high-resistance fuse holds that charge for tens of ns. Doubling the access NMOS 
 the coupling, and at 1.98 V the edge is largest.
 
 Fix. Each bit line has a weak NMOS hold to VSS (XPD, w=0.5 l=0.5) gated by its column's
-inverted select, so only the selected bit line is released. The same crossing then gave 0.523 V.
+inverted select, so only the selected bit line is released. The same crossing then gave 0.522 V (CI run of f146ce2, extracted core, other blocks schematic).
 The case is kept as the project row fuse_voltage_slow_cold_high_supply (ss_cold at 1.98 V).

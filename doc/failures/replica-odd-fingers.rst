@@ -1,7 +1,7 @@
 Metal3 spacing at the sizer's optimum
 =====================================
 
-Seen when the sizer's optimum (clamps w=96) was drawn: Magic found 12 and KLayout 1 metal3
+Seen when the sizer's optimum (clamps w=96) was drawn and signoff run signoff/bias_mirror.toml was run on it: Magic found 12 and KLayout 1 metal3
 spacing errors on the block's centre line in bias_mirror. The layout stage of the sizer had drawn
 and extracted the same candidate without complaint, because it checks LVS and not DRC.
 

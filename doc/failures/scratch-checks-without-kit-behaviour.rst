@@ -1,7 +1,7 @@
 Bias mirror exploration run without the kit's HSPICE behaviour
 ==============================================================
 
-Seen when one mismatch sample of trip_high at ss, res high, 1.62 V, 125 C gave 5142 Ohm in
+Seen when, in a scratch variant of the bias mirror (not committed), one mismatch sample of trip_high at ss, res high, 1.62 V, 125 C gave 5142 Ohm in
 signoff sim and 4465 Ohm when its own run.sp was run again by hand in the same folder.
 
 Cause. signoff's start-up file sets ``set ngbehavior=hsa``, which the kit's models expect. The

@@ -144,7 +144,7 @@ on the schematics and `make size-layout` draws, extracts and scores its best can
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top efuse_read.spice, which only wires them |
 | layout/ | core.tcl, the Magic script that draws bias_mirror, ref_select, preamp and sense_latch |
-| bench/ | ngspice decks, one a bench; offset.sp, column_bbm.sp, bias_mirror_alone.sp, ref_select_alone.sp and preamp_alone.sp are hand-written, the rest are written by scripts/make_benches.py |
+| bench/ | ngspice decks, one a bench; offset.sp, column_bbm.sp, bias_mirror_alone.sp and ref_select_alone.sp are hand-written, the rest are written by scripts/make_benches.py |
 | scripts/ | generators of bench/ and of ip/fuse_array.spice, and the plot scripts |
 | sizing/ | the sizer's schematic and layout stages, its scorer, the layout stage's configuration, and the results of their last runs |
 | signoff/ | the locked limits (copied unchanged), the read path's configuration (kind models), one analog configuration a drawn block, and pending |
