@@ -127,9 +127,9 @@ make setup read     # main job: the 64-bit pattern read at tt
 make setup check    # tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-The CI job took 69.6 min of wall time and 316 CPU-minutes on an 8-core machine (commit f146ce2),
-which is over the 30-minute aim and would not fit a 2-core machine's 120 minutes (listed in
-signoff/pending as ci_time).
+The CI job took 36.6 min of wall time and 268 CPU-minutes on an 8-core machine (fresh clone of
+commit c1c2882), which is over the 30-minute aim and would not fit a 2-core machine's 120 minutes
+(listed in signoff/pending as ci_time).
 
 `make layout` draws the core into build/layout. `make BENCH CORNER=ss_cold` runs one bench at one
 corner on the extracted core (benches: read, checkerboard, access, fuse_voltage, standby,
