@@ -110,13 +110,13 @@ Figures in the last column are schematic, from the runs named there.
        fuse sat at 0.618 V. The reference branch itself sat at the clamp ceiling, so the trip
        followed the clamps, not the tap.
      - misses trip_margin_high and fuse_voltage at a crossing
-     - Mirror 200 uA against a 102 uA bleed, clamps w=128, 1.5 extra bleed units on the reference
-       side at margin-high (trip centred at about 0.91 of the tap), switches twice as wide, a clamp
-       gate from a replica stack that copies the reference path, 8 pF on VCLAMP. The window
-       budget and the attempts are in the margin-high window note.
-     - Project rows trip_margin_high_res_high_hot (40 samples) and fuse_voltage_res_high_hot at
-       ss_cold with temp 125. On the extracted core the fuse voltage holds (0.585 V) and one of 40
-       trip samples does not (5076 Ohm), so that row is pending.
+     - Mirror 200 uA against a 102 uA bleed, 2.5 extra bleed units on the reference side at
+       margin-high (trip centred at about 0.86 of the tap), switches twice as wide, a clamp gate
+       from a replica stack that copies the reference path with Rclamp at 4 times the high tap,
+       8 pF on VCLAMP. The window budget and the attempts are in the margin-high window note; the
+       extracted core's tail at this corner in the failure note on the margin-high tail.
+     - Project rows trip_margin_high_res_high_hot (40 samples), fuse_voltage_res_high_hot and
+       fuse_voltage_res_high_hot_high_supply at ss_cold with temp 125 (the last at 1.98 V).
    * - D2
      - ff, 1.62 V, 125 C: preamp gain 2.07 at margin-low. The pair keeps only about 0.18 V of VSD
        and leaves saturation, because its source follows the input while the diode loads hold the

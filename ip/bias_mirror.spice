@@ -1,10 +1,10 @@
 .subckt bias_mirror VDD VSS IBIAS EN ENB SEL_HI SNF SNR VBP VBPC
 
 * INPUT BRANCH
-* The mirror unit is pfet_01v8 w=4 l=1.25 at 5 uA, its length from the sizer. Every mirror and
+* The mirror unit is pfet_01v8 w=4 l=1 at 5 uA, its length from the sizer. Every mirror and
 * cascode device is a whole number of these fingers, so each ratio is a finger count.
-XMin VBP_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1.25 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2 units, 10 uA in
-XMinc VBP VBPC VBP_S VDD sky130_fd_pr__pfet_01v8 w=8 l=1.25 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; cascode, same density as the mirror
+XMin VBP_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2 units, 10 uA in
+XMinc VBP VBPC VBP_S VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; cascode, same density as the mirror
 XMbias_tn VBP EN IBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the IBIAS pin in standby
 XMbias_tp VBP ENB IBIAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pin sits near 0.5 V, so both halves of the TG conduct
 
@@ -12,18 +12,18 @@ XMbias_tp VBP ENB IBIAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * VBPC sits one overdrive below a cascode's gate, so the mirror keeps about 0.25 V of VSD.
 * The NMOS reference feed has no cascode on purpose. Its current starts VBPC, so a cascode
 * here, biased from VBPC, would let the whole bias stay off after RDEN rises.
-XMnref_p VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 unit, 5.7 uA at its larger VSD
+XMnref_p VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 unit, 5.7 uA at its larger VSD
 XMnref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; NMOS reference for the bleeds, W/L 4 for a small overdrive, so the bleeds stay saturated near the margin-low sense level
-XMcas VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3.125 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/5 of the unit W/L at the unit current, one overdrive more VSG
+XMcas VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/5 of the unit W/L at the unit current, one overdrive more VSG
 XMcas_n VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA, copy of the NMOS reference
 
 * READ BRANCHES
 * 200 uA a branch against a 102 uA bleed keeps the clamp current within 2:1 from the trip to an
 * open fuse, which bounds the clamp's VGS swing and so the open-fuse voltage.
-XMfuse FUSE_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1.25 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; 40 units, 200 uA
-XMfusec FUSE_D VBPC FUSE_S VDD sky130_fd_pr__pfet_01v8 w=160 l=1.25 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; cascode
-XMref REF_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1.25 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; 40 units, matches the fuse branch
-XMrefc REF_D VBPC REF_S VDD sky130_fd_pr__pfet_01v8 w=160 l=1.25 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; cascode
+XMfuse FUSE_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; 40 units, 200 uA
+XMfusec FUSE_D VBPC FUSE_S VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; cascode
+XMref REF_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; 40 units, matches the fuse branch
+XMrefc REF_D VBPC REF_S VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=24.36 as=24.36 pd=180.2 ps=180.2 ; cascode
 
 * CLAMPS
 XMclampf FUSE_D VCLAMP SNF VSS sky130_fd_pr__nfet_01v8 w=96 l=0.35 nf=24 ad=15.08 as=15.08 pd=111.5 ps=111.5 ; near weak inversion, small VGS swing from 200 to 102 uA
@@ -34,26 +34,27 @@ XMbleedf SNF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=18 ad=23.2 as=23.2
 XMbleedr SNR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=18 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; matches the fuse bleed
 
 * MARGIN-HIGH CENTRING
-* One and a half more bleed units on the reference side at margin-high take the reference current
-* to about 0.91 of the fuse current. That centres the margin-high trip in its 3 to 5 kOhm window,
-* because the 4 kOhm tap with its switches spans 3.8 to 5.1 kOhm over the res corners and temperature.
+* Two and a half more bleed units on the reference side at margin-high take the reference current
+* to about 0.86 of the fuse current. That centres the margin-high trip in its 3 to 5 kOhm window,
+* because the 4 kOhm tap with its switches spans 3.8 to 5.1 kOhm over the res corners and temperature,
+* and it keeps the margin-high sense level (0.49 V there) about 35 mV under the clamp ceiling.
 XMcentre_sw SNR SEL_HI CENTRE_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, on only at margin-high
-XMcentre CENTRE_D VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.5 bleed units, 8.5 uA
+XMcentre CENTRE_D VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 2.5 bleed units at the units' W/L, 14 uA
 
 * CLAMP GATE
 * VCLAMP = VGS of a replica at the clamp's density + 25 uA x (a quarter-size copy of the reference
 * path's switches + Rclamp). The replica stack follows the margin-high reference path through the
 * res corner, the switch resistance and temperature, so the ceiling stays a fixed step above the
 * margin-high sense level while the open-fuse voltage stays under 0.6 V.
-XMclampb CLB_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 5 units, 25 uA
-XMclampbc VCLAMP VBPC CLB_S VDD sky130_fd_pr__pfet_01v8 w=20 l=1.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; cascode
+XMclampb CLB_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 5 units, 25 uA
+XMclampbc VCLAMP VBPC CLB_S VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; cascode
 XMreplica VCLAMP VCLAMP REP_S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 ; 1/8 of a clamp at 1/8 of its current
 XMrep_sn REP_S VDD REP_1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of a select TG
 XMrep_sp REP_S VSS REP_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a select TG
 XMrep_cn REP_1 VDD REP_2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of a column TG
 XMrep_cp REP_1 VSS REP_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a column TG
 XMrep_acc REP_2 VDD REP_3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of an access NMOS
-XRclamp REP_3 VSS sky130_fd_pr__res_generic_po w=2 l=680 ; 16.9 kOhm, 4.2 times the high tap, ceiling 5 to 10% above its level
+XRclamp REP_3 VSS sky130_fd_pr__res_generic_po w=2 l=645.28 ; 32 tap units, 16.0 kOhm, 4 times the high tap: the open fuse stays under 0.6 V at 1.98 V and the ceiling over the sense level
 * Cclamp is drawn as four 32 x 32 um units, because one MIM plate may not exceed 40 um a side.
 XCclamp_0 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF in all, holds VCLAMP against the wide clamps' gate kick at a column change
 XCclamp_1 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp

@@ -1,7 +1,7 @@
 .subckt preamp VDD VSS INP INN OUTP OUTN VBP EN
 
 * TAIL
-XMtail TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1.25 nf=12 ad=8.12 as=8.12 pd=60.06 ps=60.06 ; 12 mirror units, 60 uA
+XMtail TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=8.12 as=8.12 pd=60.06 ps=60.06 ; 12 mirror units, 60 uA
 
 * INPUT PAIR
 * The pair's n-well is tied to VDD. Its body effect adds VSG, which gives the pair drain room
@@ -23,7 +23,7 @@ XMsinkp OUTP VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=4 nf=3 ad=2.03 as=3.0
 XMsinkn OUTN VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=4 nf=3 ad=2.03 as=3.05 pd=15.16 ps=22.73 ; 26.25 uA, long L for matching
 
 * SINK BIAS
-XMsbias VBNS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1.25 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2 mirror units, 10 uA
+XMsbias VBNS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2 mirror units, 10 uA
 XMsdiode VBNS VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA, the sinks are 2.625x
 XMsoff VBNS en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sinks off in standby
 XMenbn en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static

@@ -749,7 +749,7 @@ proc draw_preamp {} {
     # SIZES
     set pair_w [env_or PAIR_W 70]
     set pair_l [env_or PAIR_L 1.5]
-    set mirror_l [env_or MIRROR_L 1.25]
+    set mirror_l [env_or MIRROR_L 1]
     # pair fingers near 10 um, a multiple of four per side so that the ABBA row is a palindrome
     set pair_nf [expr {4 * max(1, round($pair_w / 40.0))}]
     set size [dict create \
@@ -1250,7 +1250,7 @@ proc bias_mirror_abba {count} {
 
 proc draw_bias_mirror {} {
     # SIZES
-    set mirror_l [env_or MIRROR_L 1.25]
+    set mirror_l [env_or MIRROR_L 1]
     set clamp_w [env_or CLAMP_W 96]
     set clamp_l [env_or CLAMP_L 0.35]
     set size [dict create \
@@ -1264,7 +1264,7 @@ proc draw_bias_mirror {} {
         bleed      [list w 144 l 2 nf 18] \
         nref       [list w 8 l 2 nf 1] \
         cas_n      [list w 8 l 2 nf 1] \
-        centre     [list w 12 l 2 nf 1] \
+        centre     [list w 20 l 2 nf 2] \
         centre_sw  [list w 2 l 0.15 nf 1] \
         bias_t     [list w 2 l 0.15 nf 1] \
         rep_n      [list w 8 l 0.15 nf 1] \
@@ -1278,7 +1278,7 @@ proc draw_bias_mirror {} {
         }
     }
     set rclamp_w 2
-    set rclamp_l 680
+    set rclamp_l 645.28     ;# 32 units
     set rclamp_unit 20.165  ;# unit length of the reference taps
     set rclamp_count [expr {int(round($rclamp_l / $rclamp_unit))}]
     set cclamp_w 64
@@ -1433,7 +1433,7 @@ proc draw_bias_mirror {} {
         [bias_mirror_dummy XMbleed_dl $nfet $bleed_wf $bleed_l VSS] \
         [bias_mirror_call XMbleed $nfet $bleed_wf $bleed_l $main_nf $strips [lrepeat $main_nf VBN]] \
         [bias_mirror_dummy XMbleed_dr $nfet $bleed_wf $bleed_l VSS] \
-        [bias_mirror_call XMcentre $nfet $centre_wf $centre_l 1 {VSS CENTRE_D} {VBN}] \
+        [bias_mirror_call XMcentre $nfet $centre_wf $centre_l $centre_nf {VSS CENTRE_D VSS} {VBN VBN}] \
         [bias_mirror_call XMcentre_sw $nfet $centre_sw_wf $centre_sw_l 1 {CENTRE_D SNR} {SEL_HI}]]
     set row [bias_mirror_row n [expr {$ring_top - $margin}] 0.7 $calls [list 1 [expr {$main_nf / 2}] 0]]
     set slots [bias_mirror_slots $row {SNF SNR VBN CENTRE_D}]

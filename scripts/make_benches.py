@@ -669,7 +669,19 @@ Xload DOUT 0 0 VLOAD VLOAD dout_load sky130_fd_sc_hd__inv_1
 .csparam supply={{vdd}}
 .control
 set num_threads=1
-let low = {low:g}
+{trip_search_block(low, high, halvings)}
+.endc
+.end
+"""
+
+
+def trip_search_block(low, high, halvings, stop=TRIP_STOP):
+    """ngspice lines: trip_ohm, the rfuse at which DOUT at the end of a tran turns from intact to blown.
+
+    Two trans bracket the trip at low and high, then the halvings narrow it. A trip outside the
+    range prints the range's edge, which lies beyond the limit on that side; reads that are
+    inverted (low blown and high intact) stop the run."""
+    return f"""let low = {low:g}
 let high = {high:g}
 * loop vectors live in the const plot, so every tran keeps them
 let middle = 0
@@ -679,10 +691,10 @@ let decision_high = 0
 
 * BRACKET
 alter rfuse = $&low
-tran 0.1n {eng(TRIP_STOP)} 0 0.5n
+tran 0.1n {eng(stop)} 0 0.5n
 let decision_low = v(dout)[length(time) - 1] gt supply / 2
 alter rfuse = $&high
-tran 0.1n {eng(TRIP_STOP)} 0 0.5n
+tran 0.1n {eng(stop)} 0 0.5n
 let decision_high = v(dout)[length(time) - 1] gt supply / 2
 if decision_low > decision_high
   echo "reads inverted: {low:g} Ohm reads blown and {high:g} Ohm intact"
@@ -708,7 +720,7 @@ if searching = 1
   while step lt {halvings}
     let middle = (low + high) / 2
     alter rfuse = $&middle
-    tran 0.1n {eng(TRIP_STOP)} 0 0.5n
+    tran 0.1n {eng(stop)} 0 0.5n
     if v(dout)[length(time) - 1] gt supply / 2
       let high = middle
     else
@@ -718,10 +730,7 @@ if searching = 1
   end
   let trip_ohm = (low + high) / 2
 end
-echo "trip_ohm = $&trip_ohm"
-.endc
-.end
-"""
+echo "trip_ohm = $&trip_ohm\""""
 
 
 # SENSE LATCH ALONE: FED BY THE PREAMP AT A NEAR-TRIP SENSE DIFFERENCE

@@ -1,12 +1,12 @@
 """The access bench's wake-up and clock-to-DOUT measurements, run in ngspice on waveforms with known answers."""
 import pathlib
-import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import make_benches  # noqa: E402
+from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 
@@ -20,12 +20,7 @@ def run(tmp_path, circuit, control, names):
 .endc
 .end
 """
-    path = tmp_path / "measure.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimulationFailed(f"ngspice exited {result.returncode}: {log[-300:]}")
+    log = run_ngspice(tmp_path, "measure.sp", deck)
     return parse_figures(log, names)
 
 

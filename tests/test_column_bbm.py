@@ -1,9 +1,9 @@
 """The column break-before-make measurement of bench/column_bbm.sp, run in ngspice on select waveforms with known gaps."""
 import pathlib
-import subprocess
 
 import pytest
 
+from ngspice_run import run_ngspice
 from sizing.ngspice_output import SimulationFailed, parse_figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -44,12 +44,7 @@ def measure(tmp_path, gaps, skip=None):
     lines += ["Rprobe probe 0 1k", ".ends fake_mux"]
     deck = "break-before-make measurement test\n" + "\n".join(lines) + "\nXcolumn probe fake_mux\n"
     deck += ".csparam supply=1.8\n" + control_block() + "\n.end\n"
-    path = tmp_path / "bbm.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimulationFailed(f"ngspice exited {result.returncode}: {log[-300:]}")
+    log = run_ngspice(tmp_path, "bbm.sp", deck)
     return parse_figures(log, ["bbm_ns"])["bbm_ns"]
 
 

@@ -1,12 +1,12 @@
 """The preamp gain measurement, run in ngspice around linear stand-ins with a known gain."""
 import pathlib
-import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import make_benches  # noqa: E402
+from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 NAMES = ["gain_low", "gain_normal", "gain_high"]
@@ -23,10 +23,7 @@ Vinn inn 0 0.23
 .endc
 .end
 """
-    path = tmp_path / "gain.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    return parse_figures(result.stdout + result.stderr, NAMES)
+    return parse_figures(run_ngspice(tmp_path, "gain.sp", deck), NAMES)
 
 
 LINEAR = """Ep outp mid inp inn 2.5

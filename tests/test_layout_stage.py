@@ -6,7 +6,7 @@ import pytest
 
 from sizing import size, size_layout
 from sizing.ngspice_output import SimulationFailed
-from sizing.size_layout import LayoutFailed, check_netlist
+from sizing.size_layout import LayoutFailed, check_netlist, merged_netlists
 
 PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "DOUT"]
 GOOD = """* sense_latch, extracted by Magic
@@ -65,9 +65,10 @@ def test_configuration_lists_every_block_the_layout_script_can_draw():
     assert "bias_mirror" in config["library"]["cells"]
 
 
-def test_extracted_runs_are_the_tt_decks():
-    assert [(deck, corner) for deck, corner, _ in size_layout.RUNS] == [("trip_normal", "tt"), ("access", "tt")]
-    assert all(constraint.name.endswith("@tt") for constraint in size_layout.CONSTRAINTS)
+def test_extracted_runs_are_the_schematic_stage_runs():
+    assert size_layout.RUNS == size.RUNS
+    assert [constraint.name for constraint in size_layout.CONSTRAINTS] == [c.name for c in size.CONSTRAINTS]
+    assert {corner for _, corner, _ in size_layout.RUNS} == {"tt", "sf_hot", "ss_hot_rc_high"}
 
 
 def test_ngspice_error_on_a_broken_netlist_fails(tmp_path):
@@ -77,3 +78,20 @@ def test_ngspice_error_on_a_broken_netlist_fails(tmp_path):
     (tmp_path / "extracted" / "preamp.spice").write_text("* nothing\n")
     with pytest.raises(SimulationFailed, match="unknown subckt"):
         size.run_deck(tmp_path, "trip_normal", "tt", ["trip_ohm"], 120, netlists={"preamp": "extracted/preamp.spice"})
+
+
+def test_extracted_fingers_are_merged_for_the_benches(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    second = "X2 tail INP dip VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5\n"
+    (tmp_path / "extracted" / "sense_latch.spice").write_text(GOOD.replace("Cw0", second + "Cw0"))
+    assert merged_netlists(tmp_path, ["sense_latch"]) == {"sense_latch": "merged/sense_latch.spice"}
+    text = (tmp_path / "merged" / "sense_latch.spice").read_text()
+    assert re.search(r"^X0 tail INP dip VSS sky130_fd_pr__nfet_01v8_lvt .*w=8 nf=2", text, re.MULTILINE)
+    assert "X2 " not in text
+
+
+def test_garbled_extraction_fails_the_merge(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "sense_latch.spice").write_text(GOOD.replace("w=4 l=0.5", "w=4u4 l=0.5"))
+    with pytest.raises(LayoutFailed, match="non-numeric"):
+        merged_netlists(tmp_path, ["sense_latch"])

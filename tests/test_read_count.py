@@ -1,12 +1,12 @@
 """The read decks' count of correct bits, run in ngspice on a DOUT waveform with a known answer."""
 import pathlib
-import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import make_benches  # noqa: E402
+from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 STROBES = [100e-9, 200e-9, 300e-9, 400e-9]
@@ -31,10 +31,7 @@ echo "correct_bits = $&correct"
 .endc
 .end
 """
-    path = tmp_path / "count.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    return parse_figures(result.stdout + result.stderr, ["correct_bits"])["correct_bits"]
+    return parse_figures(run_ngspice(tmp_path, "count.sp", deck), ["correct_bits"])["correct_bits"]
 
 
 # DOUT for expected 1 0 1 1, right after every edge and late in every CLK-low phase

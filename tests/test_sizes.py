@@ -5,7 +5,7 @@ import pytest
 
 from sizing import size
 
-PRESENT = {"pair_w": 70, "pair_l": 1.5, "mirror_l": 1.25, "clamp_w": 96, "clamp_l": 0.35}
+PRESENT = {"pair_w": 70, "pair_l": 1.5, "mirror_l": 1.0, "clamp_w": 96, "clamp_l": 0.35}
 
 
 def device(text, name):

@@ -1,0 +1,110 @@
+"""The hand-written block benches' measurements, run in ngspice with stand-in blocks of known values.
+
+Each test takes the committed deck, puts stand-in subcircuits where it includes the blocks, and
+checks the figures it prints."""
+import pathlib
+
+import pytest
+
+from ngspice_run import run_ngspice
+from sizing.ngspice_output import SimulationFailed, parse_figures
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "bench"
+
+PREAMP = """.subckt preamp VDD VSS INP INN OUTP OUTN VBP EN
+Routp OUTP VSS 1Meg
+Routn OUTN VSS 1Meg
+.ends"""
+
+
+def run(tmp_path, deck, stand_ins, names):
+    text = (BENCH / deck).read_text()
+    for cell, body in stand_ins.items():
+        include = f".include ../ip/{cell}.spice"
+        assert include in text, f"{deck} no longer includes {cell}"
+        text = text.replace(include, body)
+    title, rest = text.split("\n", 1)
+    log = run_ngspice(tmp_path, deck, f"{title}\n.param vdd=1.8\n{rest}", errors_fail=True)
+    return parse_figures(log, names)
+
+
+# REF_SELECT ALONE
+def ref_select(lo, nom, hi, snr="SNR"):
+    """Three taps behind voltage-controlled switches that close above 0.9 V on their selects."""
+    return f""".subckt ref_select VDD VSS SNR SEL_LO SEL_NOM SEL_HI
+Slo {snr} tap_lo SEL_LO VSS select
+Rlo tap_lo VSS {lo}
+Snom {snr} tap_nom SEL_NOM VSS select
+Rnom tap_nom VSS {nom}
+Shi {snr} tap_hi SEL_HI VSS select
+Rhi tap_hi VSS {hi}
+Rfloor {snr} VSS 1e12
+.model select sw vt=0.9 ron=1e-3 roff=1e12
+.ends"""
+
+
+BIAS_IDLE = """.subckt bias_mirror VDD VSS IBIAS EN ENB SEL_HI SNF SNR VBP VBPC
+Rvbp VBP VSS 1Meg
+Rvbpc VBPC VSS 1Meg
+Rsnf SNF VSS 1Meg
+Rsnr SNR VSS 1Meg
+Rclamp vclamp VSS 1Meg
+.ends"""
+
+
+def test_ref_select_taps_each_read_alone(tmp_path):
+    figures = run(tmp_path, "ref_select_alone.sp",
+                  {"ref_select": ref_select(512, 2048, 4096), "bias_mirror": BIAS_IDLE, "preamp": PREAMP},
+                  ["r_lo_ohm", "r_nom_ohm", "r_hi_ohm"])
+    assert figures["r_lo_ohm"] == pytest.approx(512, rel=1e-3)
+    assert figures["r_nom_ohm"] == pytest.approx(2048, rel=1e-3)
+    assert figures["r_hi_ohm"] == pytest.approx(4096, rel=1e-3)
+
+
+def test_ref_select_taps_in_the_other_order(tmp_path):
+    figures = run(tmp_path, "ref_select_alone.sp",
+                  {"ref_select": ref_select(4096, 512, 2048), "bias_mirror": BIAS_IDLE, "preamp": PREAMP},
+                  ["r_lo_ohm", "r_nom_ohm", "r_hi_ohm"])
+    assert (figures["r_lo_ohm"], figures["r_nom_ohm"], figures["r_hi_ohm"]) == pytest.approx((4096, 512, 2048), rel=1e-3)
+
+
+def test_ref_select_with_no_tap_on_its_node_fails(tmp_path):
+    with pytest.raises(SimulationFailed):
+        run(tmp_path, "ref_select_alone.sp",
+            {"ref_select": ref_select(512, 2048, 4096).replace(".subckt ref_select VDD VSS SNR",
+                                                               ".subckt ref_select VDD VSS SNX"),
+             "bias_mirror": BIAS_IDLE, "preamp": PREAMP}, ["r_nom_ohm"])
+
+
+# BIAS_MIRROR ALONE
+def bias_mirror(fuse_ua, reference_ua):
+    """Ideal currents into the two sense nodes; vclamp sits at 1.1 V."""
+    return f""".subckt bias_mirror VDD VSS IBIAS EN ENB SEL_HI SNF SNR VBP VBPC
+Ifuse VSS SNF {fuse_ua}u
+Iref VSS SNR {reference_ua}u
+Vclamp vclamp VSS 1.1
+Rvbp VBP VSS 1Meg
+Rvbpc VBPC VSS 1Meg
+.ends"""
+
+
+def test_bias_mirror_currents(tmp_path):
+    figures = run(tmp_path, "bias_mirror_alone.sp", {"bias_mirror": bias_mirror(109, 91), "preamp": PREAMP},
+                  ["i_snf_ua", "i_snr_ua", "vclamp"])
+    # the 1 MOhm preamp stand-in loads neither sense node, so each 2 kOhm load takes the whole current
+    assert figures["i_snf_ua"] == pytest.approx(109, rel=1e-3)
+    assert figures["i_snr_ua"] == pytest.approx(91, rel=1e-3)
+    assert figures["vclamp"] == pytest.approx(1.1, rel=1e-3)
+
+
+def test_bias_mirror_currents_in_the_other_order(tmp_path):
+    figures = run(tmp_path, "bias_mirror_alone.sp", {"bias_mirror": bias_mirror(91, 218), "preamp": PREAMP},
+                  ["i_snf_ua", "i_snr_ua"])
+    assert (figures["i_snf_ua"], figures["i_snr_ua"]) == pytest.approx((91, 218), rel=1e-3)
+
+
+def test_bias_mirror_without_its_clamp_node_fails(tmp_path):
+    with pytest.raises(SimulationFailed):
+        run(tmp_path, "bias_mirror_alone.sp",
+            {"bias_mirror": bias_mirror(109, 91).replace("Vclamp vclamp VSS 1.1", "Vclamp other VSS 1.1"),
+             "preamp": PREAMP}, ["i_snf_ua", "vclamp"])

@@ -7,7 +7,7 @@ for the production tester moves the reference to 500 Ohm (margin-low) or 4 kOhm 
 
 Two matched branches each force about 100 uA at the trip, one through the selected fuse and one
 through the selected reference tap, with the same stack of series devices in both. At margin-high
-the reference side takes 1.5 more bleed units, which centres that trip at about 0.91 of the
+the reference side takes 2.5 more bleed units, which centres that trip at about 0.86 of the
 4 kOhm tap in its 3 to 5 kOhm window. A PMOS-input preamplifier with cross-coupled diode loads
 amplifies the difference of the two sense nodes and an NMOS-input StrongARM latch decides on the
 rising edge of CLK. The core (bias_mirror, ref_select, preamp and sense_latch) is drawn in Magic
@@ -131,7 +131,10 @@ The CI job took 36.6 min of wall time and 268 CPU-minutes on an 8-core machine (
 commit c1c2882), which is over the 30-minute aim and would not fit a 2-core machine's 120 minutes
 (listed in signoff/pending as ci_time).
 
-`make layout` draws the core into build/layout. `make BENCH CORNER=ss_cold` runs one bench at one
+`make layout` draws the core into build/layout, extracts each drawn block with `signoff extract`
+and merges each transistor's fingers into one multi-finger device (scripts/merge_fingers.py) in
+build/merged, the netlists that signoff/efuse_read.toml simulates; signoff matches them against
+the schematics and against its own extraction's capacitance. `make BENCH CORNER=ss_cold` runs one bench at one
 corner on the extracted core (benches: read, checkerboard, access, fuse_voltage, standby,
 trip_normal, trip_low, trip_high, offset, preamp_gain, column_bbm). `make crossings` runs each
 short bench once at the crossing corners of crossings/efuse_read.toml. `make size` runs the sizer
@@ -145,7 +148,7 @@ on the schematics and `make size-layout` draws, extracts and scores its best can
 | ip/ | one SPICE subcircuit a block, and the top efuse_read.spice, which only wires them |
 | layout/ | core.tcl, the Magic script that draws bias_mirror, ref_select, preamp and sense_latch |
 | bench/ | ngspice decks, one a bench; offset.sp, column_bbm.sp, bias_mirror_alone.sp and ref_select_alone.sp are hand-written, the rest are written by scripts/make_benches.py |
-| scripts/ | generators of bench/ and of ip/fuse_array.spice, and the plot scripts |
+| scripts/ | generators of bench/ and of ip/fuse_array.spice, the extraction's finger merge, and the plot scripts |
 | sizing/ | the sizer's schematic and layout stages, its scorer, the layout stage's configuration, and the results of their last runs |
 | signoff/ | the locked limits (copied unchanged), the read path's configuration (kind models), one analog configuration a drawn block, and pending |
 | crossings/ | the crossing corners' configuration and the runner of `make crossings` |
