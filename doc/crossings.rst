@@ -6,8 +6,8 @@ specification's ranges that the five locked corners do not reach. The corners ar
 crossings/efuse_read.toml, which includes signoff/efuse_read.toml, and ``make crossings`` runs
 crossings/run.py, which calls ``signoff sim`` once a bench and corner. The drawn core
 (bias_mirror, ref_select, preamp, sense_latch) is simulated from its extraction and the other
-blocks from their schematics. All figures below are from that run on commit f146ce2, the design
-that CI signs off; where a bench prints one of its rows' ``at`` variants, those figures are in the
+blocks from their schematics. All figures below are from that run on the work tree of commit 35f6893 (the design
+that CI signs off, with the drawn blocks' extractions merged by finger as in the CI run); where a bench prints one of its rows' ``at`` variants, those figures are in the
 notes.
 
 .. list-table:: Crossing corners
@@ -54,35 +54,35 @@ notes.
      - ss_res_low
      - ss_res_high_hot
    * - trip_normal (Ohm, 1000 to 4000)
-     - 2205
+     - 2201
      - 1901
-     - 2504
-     - 1672
+     - 2508
+     - 1668
      - 2562
    * - trip_low (Ohm, 300 to 800)
-     - 550
-     - 490
-     - 641
-     - 417
+     - 547
+     - 491
+     - 642
+     - 413
      - 641
    * - trip_high (Ohm, 3000 to 5000)
-     - 4075
-     - 3501
-     - 4617
-     - 3083
-     - 4711
+     - 3846
+     - 3308
+     - 4354
+     - 2910 (miss)
+     - 4444
    * - fuse_voltage (V, at most 0.6)
-     - 0.522
-     - 0.467
-     - 0.582
-     - 0.408
-     - 0.585
+     - 0.496
+     - 0.443
+     - 0.561
+     - 0.388
+     - 0.572
    * - preamp_gain, gain_low (at least 3)
-     - 10.6
-     - 3.86
-     - 3.86
-     - 10.2
-     - 7.60
+     - 10.7
+     - 3.82
+     - 3.82
+     - 10.3
+     - 7.61
    * - column_bbm (ns, at least 0)
      - 0.04
      - 0.08
@@ -94,13 +94,7 @@ notes.
      - 2008
      - 2623
      - 1752
-     - 2702
-   * - preamp_alone, gain_low (at least 3)
-     - 10.6
-     - 3.86
-     - 3.86
-     - 10.2
-     - 7.60
+     - 2701
    * - sense_latch_alone, t_cq_ns (at most 25)
      - 3.40
      - 3.00
@@ -108,44 +102,51 @@ notes.
      - 3.70
      - 3.45
    * - bias_mirror_alone, i_snf_ua (90 to 110)
-     - 109.9
-     - 108.8
-     - 108.8
-     - 108.5
-     - 109.5
+     - 109.0
+     - 108.2
+     - 108.2
+     - 108.4
+     - 109.0
    * - access, t_access_ns (at most 40; stretch 20)
-     - 13.7
-     - 12.1
-     - 15.7
-     - 12.5
-     - 17.2
+     - 12.9
+     - 11.4
+     - 14.1
+     - 12.6
+     - 15.6
    * - access, t_en_ns (wake-up, project row at most 1000)
-     - 867
-     - 805
-     - 818
-     - 745
-     - 836
+     - 774
+     - 688
+     - 738
+     - 651
+     - 762
+
+The preamp's own configuration judges the same preamp_gain bench, so it has no row of its own
+here. Figures of the run before the margin-high centring change (commit f146ce2, fingers not
+merged) are in the git history of this record; the trip_high and fuse_voltage figures moved with
+that change, the others by no more than a search step or 1%.
 
 Notes and misses:
 
 - fuse_voltage at ss_cold_high_vdd first gave 0.620 V, a word line edge coupled into an unselected
   1 MOhm fuse (failure note on bit-line coupling). Mended with bit-line holds; kept as the project
   row fuse_voltage_slow_cold_high_supply.
-- The same bench's variant at ss, res high, 1.98 V, 125 C gives 0.614 V, against 0.585 V at 1.62 V.
-  It is kept as the project row fuse_voltage_res_high_hot_high_supply and listed unmet in
-  signoff/pending. At ff, res high, 1.98 V, 125 C it gives 0.596 V.
-- trip_high at ss_res_high_hot is 4711 Ohm without mismatch. With 40 samples (the project row
-  trip_margin_high_res_high_hot in the CI run) one sample tripped at 5076 Ohm; that row is pending.
-- trip_high at ss_res_low is 3083 Ohm without mismatch, 83 Ohm above the limit. With 40 samples
-  (signoff sim crossings/efuse_read.toml trip_high --corner ss_res_low, on commit 8ce9d92, before the
-  sizer's optimum) it spanned 3005 to 3210 Ohm, so the margin-high window is used at both ends: the
-  trip is centred between this crossing and ss_res_high_hot. No locked corner with ``at`` reaches
-  ss with res low, so this is recorded here and not kept as a row.
+- The same bench's variant at ss, res high, 1.98 V, 125 C gave 0.614 V before the centring change
+  (0.585 V at 1.62 V). With Rclamp at 32 tap units it gives 0.584 V (CI run of commit 35f6893); it is
+  kept as the project row fuse_voltage_res_high_hot_high_supply. The 12 mV step from 1.62 to 1.98 V
+  was not analysed further.
+- trip_high at ss_res_high_hot is 4444 Ohm without mismatch; with 40 samples (the project row
+  trip_margin_high_res_high_hot in the CI run) it spans 4330 to 4596 Ohm.
+- Miss: trip_high at ss_res_low is 2910 Ohm without mismatch, 90 Ohm under the limit. Before the
+  centring change it was 3083 Ohm (3005 to 3210 Ohm with 40 samples, on commit 8ce9d92), while the
+  res-high 125 C crossing missed. The 4 kOhm tap spans about 3.40 to 4.9 kOhm between these two
+  crossings, and one fixed reference-current ratio cannot keep both inside the window with room for
+  mismatch (margin-high window note). No locked corner with ``at`` reaches ss with res low, so the
+  miss is listed in signoff/pending (margin_high_crossing_ss_res_low) and not kept as a row.
 - ref_select's own row (r_nom 1700 to 2600 Ohm, chosen for the locked corners) is exceeded at the
-  two res-high hot crossings (2623 and 2702 Ohm). That is the poly's own spread at res high and
-  125 C; the specification's row there, trip_normal, holds (2504 and 2562 Ohm). Listed in
+  two res-high hot crossings (2623 and 2701 Ohm). That is the poly's own spread at res high and
+  125 C; the specification's row there, trip_normal, holds (2508 and 2562 Ohm). Listed in
   signoff/pending as ref_select_crossing.
-- The preamp's margin-low gain is least at ff, 1.62 V, 125 C (3.86, with 0.21 V of pair VSD),
-  the case of design review D2, kept as the project row preamp_gain_margin_low_fast_low_supply.
+- The preamp's margin-low gain is least at ff, 1.62 V, 125 C (3.82), the case of design review
+  D2, kept as the project row preamp_gain_margin_low_fast_low_supply.
 - The column selects break before make with 40 ps to spare at ss, 1.98 V, -40 C, the least of all
   crossings. It is held by the project row column_break_before_make at the locked corners.

@@ -146,8 +146,9 @@ Figures in the last column are schematic, from the runs named there.
      - The sizer scored tt only, and its optimum widened the margin-high spread at sf_hot.
      - sizer blind to the worst corner
      - Constraints on the margin-high trip and the fuse voltage at sf_hot and at the res-high,
-       125 C crossing.
-     - sizing/results.csv.
+       125 C crossing, scored in both stages: the layout stage runs the same corner decks on the
+       extracted candidates, and ip/ holds the extracted optimum.
+     - sizing/results.csv and sizing/results_layout.csv (sizing record).
    * - D6
      - pytest skipped the ngspice tests when ngspice was missing.
      - a check that can't run passed
@@ -161,6 +162,15 @@ Figures in the last column are schematic, from the runs named there.
        make by skewed drivers only, with 40 to 80 ps to spare (waveform in column_bbm.png, ss_cold
        and ff_hot), so the margin is thin but held.
      - Project row column_break_before_make at every corner.
+   * - D8
+     - ss, res low, 1.62 V, -40 C (crossing ss_res_low): the margin-high trip is 2910 Ohm without
+       mismatch after the centring moved to 0.86 of the tap for D1.
+     - misses a row at a crossing that no locked corner reaches
+     - Not mended. The tap spans about 3.40 to 4.9 kOhm between this crossing and the res-high
+       125 C one, and one fixed reference-current ratio places both ends; the ratio keeps the
+       res-high project row with mismatch. A centring that tracks the poly is the way to hold both.
+     - signoff/pending (margin_high_crossing_ss_res_low), the crossing record and the margin-high
+       window note.
    * - F1
      - A drawn block is simulated from its extraction, so the bleed fault that edited only its
        schematic changed nothing that was simulated, and after the redesign the patch no longer
@@ -183,4 +193,6 @@ Figures in the last column are schematic, from the runs named there.
      - The searches span 0.4 to 2.5 times the tap with 10 or 11 halvings (about 4 Ohm, 1 Ohm at
        margin-low) and always print trip_ohm. A trip beyond the span prints the span's edge, which
        lies beyond the limit on that side, and inverted reads stop the run.
-     - Every trip row and both crossing rows.
+     - Every trip row and both crossing rows; known-answer tests of the search (a trip at a known
+       resistance within one step, twice as high, the margin-low step, both out-of-range edges,
+       inverted reads and a missing DOUT fail) in tests/test_trip_search.py.

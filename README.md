@@ -56,58 +56,59 @@ while CLK is low.
 
 ## Results
 
-The extracted figures come from the CI job (`bash .ci/run` in a fresh clone of commit f146ce2,
-`signoff run` on every configuration in signoff/): the read path's rows from
-signoff/efuse_read.toml, in which bias_mirror, ref_select, preamp and sense_latch are simulated
-from their Magic extraction (capacitance) and the other blocks from their schematics. signoff
-words such mixed runs as "on the schematic". Each block's own row comes from its analog
-configuration: bias_mirror's from the same CI job, the other three from `signoff run
-signoff/BLOCK.toml` on the work tree of that commit, because the CI job stopped after
-efuse_read.toml, which failed on trip_margin_high_res_high_hot before that row was listed as
-pending. The schematic figures beside them come from
-`signoff run signoff/efuse_read.toml` on the schematics of commit 2e52e59, before the bleed units
-were resized, the sizer's optimum was taken and the bit-line holds were added, so they describe an
-earlier state of the same circuit; no schematic run of the final sizes was completed. Rows with
-samples give the range of 40 fixed-seed mismatch samples. Rows marked (project) are the project's
-own; the crossings are in the crossings record under doc/.
+The extracted figures come from the CI job (`bash .ci/run` in a fresh clone of commit 35f6893 with
+an empty HOME, 8 cores, nothing else running): the read path's rows from signoff/efuse_read.toml,
+in which bias_mirror, ref_select, preamp and sense_latch are simulated from Magic's extraction
+(capacitance) with each transistor's fingers merged into one device, and the other blocks from
+their schematics; signoff words such mixed runs as "on the schematic". Each block's own row comes
+from its analog configuration in the same job, on Magic's extraction as signoff writes it. The
+schematic figures beside them come from `signoff sim` of every bench, with each row's corners and
+samples, on a configuration equal to signoff/efuse_read.toml without the drawn core's [[cell]]
+entries and faults (the schematics of the same commit; run_schematic4, a scratch configuration
+under build/ that is not committed), and for the block rows from `signoff sim --schematic` of each
+block's configuration. Rows with samples give the range of 40 fixed-seed mismatch samples. Rows
+marked (project) are the project's own; the crossings are in the crossings record under doc/.
 
-| Row | Limit | Extracted: worst (where); least to greatest | Schematic, commit 2e52e59 | Status |
+| Row | Limit | Extracted: worst (where); least to greatest | Schematic: worst (where) | Status |
 |---|---|---|---|---|
 | read_pattern | at least 64 bits | 64 bits (tt); 64 to 64 | 64 bits (tt) | met |
 | checkerboard | at least 128 bits | 128 bits (tt); 128 to 128 | 128 bits (tt) | met |
-| trip_normal | at least 1000, at most 4000 Ohm | 1893.1 Ohm (fs_cold); 1893.1 to 2204.8 | 1893.1 Ohm (fs_cold) | met |
-| trip_margin_low | at least 300, at most 800 Ohm | 438.4 Ohm (fs_cold sample 17); 438.4 to 598.36 | 436.35 Ohm (fs_cold sample 30) | met |
-| trip_margin_high | at least 3000, at most 5000 Ohm | 3390.3 Ohm (fs_cold sample 11); 3390.3 to 4222.9 | 3291.9 Ohm (fs_cold sample 30) | met |
-| offset_sigma | at most 3 mV | 1.4551 mV (fs_cold, sigma of 40 samples); 1.4198 to 1.4551 | 1.7337 mV (ff_hot, sigma of 40 samples) | met |
-| access_time | at most 40 ns | 14.522 ns (ss_cold); 12.011 to 14.522 | 12.289 ns (ss_cold) | met |
-| access_time_fast | at most 20 ns | 14.522 ns (ss_cold); 12.011 to 14.522 | 12.289 ns (ss_cold) | met (stretch) |
-| fuse_voltage | at most 0.6 V | 0.52857 V (sf_hot); 0.45253 to 0.52857 | 0.5376 V (sf_hot) | met |
-| supply_current | at most 600 uA | 498.5 uA (tt); 498.5 to 498.5 | 495.47 uA (tt) | met |
-| standby_current | at most 1 uA | 0.86733 uA (ff_hot); 0.86733 to 0.86733 | 0.86392 uA (ff_hot) | met (stretch) |
-| preamp_gain_margin_low (project) | at least 3 V/V | 6.077 V/V (ff_hot); 6.077 to 10.195 | 6.0232 V/V (ff_hot) | met |
-| preamp_gain_normal (project) | at least 3 V/V | 8.7816 V/V (ff_hot); 8.7816 to 10.404 | 8.7261 V/V (ff_hot) | met |
-| preamp_gain_margin_high (project) | at least 3 V/V | 9.4366 V/V (fs_cold); 9.4366 to 10.949 | 9.4713 V/V (ff_hot) | met |
-| preamp_gain_margin_low_fast_low_supply (project) | at least 3 V/V | 3.8567 V/V (ff_hot vdd=1.62); 3.8567 to 3.8567 | 3.8181 V/V (ff_hot vdd=1.62) | met |
-| trip_margin_high_res_high_hot (project) | at least 3000, at most 5000 Ohm | 5076.1 Ohm (ss_cold temp=125 sample 21); 4616.7 to 5076.1 | 4805.4 Ohm (ss_cold temp=125 sample 14) | missed, pending |
-| fuse_voltage_res_high_hot (project) | at most 0.6 V | 0.58519 V (ss_cold temp=125); 0.58519 to 0.58519 | 0.59894 V (ss_cold temp=125) | met |
-| fuse_voltage_slow_cold_high_supply (project) | at most 0.6 V | 0.5223 V (ss_cold vdd=1.98); 0.5223 to 0.5223 | not run | met |
-| fuse_voltage_res_high_hot_high_supply (project) | at most 0.6 V | 0.61397 V (ss_cold temp=125 vdd=1.98); 0.61397 to 0.61397 | not run | missed, pending |
-| offset_systematic (project) | at least -1.5, at most 1.5 mV | 0.29297 mV (ff_hot); -0.17578 to 0.29297 | not run | met |
-| offset_sigma_margin_levels (project) | at most 3 mV | 1.5947 mV (ff_hot level=0.08, sigma of 40 samples); 1.405 to 1.5947 | 1.8513 mV (ff_hot level=0.08, sigma of 40 samples) | met |
-| wake_up (project) | at most 1000 ns | 825.68 ns (ss_cold); 769.29 to 825.68 | 709.55 ns (ss_cold) | met |
+| trip_normal | at least 1000, at most 4000 Ohm | 1884.9 Ohm (fs_cold); 1884.9 to 2200.7 | 1893.1 Ohm (fs_cold) | met |
+| trip_margin_low | at least 300, at most 800 Ohm | 441.48 Ohm (fs_cold sample 16); 441.48 to 598.36 | 424.05 Ohm (fs_cold sample 5) | met |
+| trip_margin_high | at least 3000, at most 5000 Ohm | 3152.4 Ohm (fs_cold sample 40); 3152.4 to 3997.4 | 3107.3 Ohm (fs_cold sample 30) | met |
+| offset_sigma | at most 3 mV | 1.7847 mV (ff_hot, sigma of 40 samples); 1.6061 to 1.7847 | 1.8659 mV (ff_hot, sigma of 40 samples) | met |
+| access_time | at most 40 ns | 13.213 ns (ss_cold); 11.12 to 13.213 | 11.543 ns (ss_cold) | met |
+| access_time_fast | at most 20 ns | 13.213 ns (ss_cold); 11.12 to 13.213 | 11.543 ns (ss_cold) | met (stretch) |
+| fuse_voltage | at most 0.6 V | 0.50914 V (sf_hot); 0.42624 to 0.50914 | 0.50998 V (sf_hot) | met |
+| supply_current | at most 600 uA | 497.85 uA (tt); 497.85 to 497.85 | 496.53 uA (tt) | met |
+| standby_current | at most 1 uA | 0.86688 uA (ff_hot); 0.86688 to 0.86688 | 0.86574 uA (ff_hot) | met (stretch) |
+| preamp_gain_margin_low (project) | at least 3 V/V | 6.0266 V/V (ff_hot); 6.0266 to 10.34 | 6.0267 V/V (ff_hot) | met |
+| preamp_gain_normal (project) | at least 3 V/V | 8.7285 V/V (ff_hot); 8.7285 to 10.598 | 8.7286 V/V (ff_hot) | met |
+| preamp_gain_margin_high (project) | at least 3 V/V | 9.4733 V/V (ff_hot); 9.4733 to 11.231 | 9.4734 V/V (ff_hot) | met |
+| preamp_gain_margin_low_fast_low_supply (project) | at least 3 V/V | 3.8231 V/V (ff_hot vdd=1.62); 3.8231 to 3.8231 | 3.8232 V/V (ff_hot vdd=1.62) | met |
+| trip_margin_high_res_high_hot (project) | at least 3000, at most 5000 Ohm | 4596.2 Ohm (ss_cold temp=125 sample 30); 4329.6 to 4596.2 | 4612.6 Ohm (ss_cold temp=125 sample 22) | met |
+| fuse_voltage_res_high_hot (project) | at most 0.6 V | 0.57183 V (ss_cold temp=125); 0.57183 to 0.57183 | 0.57217 V (ss_cold temp=125) | met |
+| fuse_voltage_slow_cold_high_supply (project) | at most 0.6 V | 0.49596 V (ss_cold vdd=1.98); 0.49596 to 0.49596 | 0.49632 V (ss_cold vdd=1.98) | met |
+| fuse_voltage_res_high_hot_high_supply (project) | at most 0.6 V | 0.58357 V (ss_cold temp=125 vdd=1.98); 0.58357 to 0.58357 | 0.58406 V (ss_cold temp=125 vdd=1.98) | met |
+| offset_systematic (project) | at least -1.5, at most 1.5 mV | -0.17578 mV (tt); -0.17578 to 0.058594 | 1.2305 mV (ff_hot) | met |
+| offset_sigma_margin_levels (project) | at most 3 mV | 1.8192 mV (sf_hot level=0.08, sigma of 40 samples); 1.6167 to 1.8192 | 2.0679 mV (ff_hot level=0.08, sigma of 40 samples) | met |
+| wake_up (project) | at most 1000 ns | 773.68 ns (ss_cold); 672.9 to 773.68 | 722.86 ns (ss_cold) | met |
 | column_break_before_make (project) | at least 0 ns | 0.04 ns (tt); 0.04 to 0.08 | 0.04 ns (tt) | met |
-| bias_mirror: i_snf (block) | at least 90, at most 110 uA | 109.41 uA (tt); 108.53 to 109.41 | not run | met |
-| ref_select: r_nom (block) | at least 1700, at most 2600 Ohm | 1986.2 Ohm (ff_hot); 1986.2 to 2293.8 | not run | met |
-| preamp: gain_low (block) | at least 3 V/V | 6.0706 V/V (ff_hot); 6.0706 to 10.196 | not run | met |
-| sense_latch: t_cq (block) | at most 25 ns | 3.8 ns (ss_cold); 3.3 to 3.8 | not run | met |
+| bias_mirror: i_snf (block) | at least 90, at most 110 uA | 108.56 uA (tt); 108.23 to 108.56 | 108.56 uA (tt) | met |
+| ref_select: r_nom (block) | at least 1700, at most 2600 Ohm | 1986.2 Ohm (ff_hot); 1986.2 to 2293.8 | 1985.9 Ohm (ff_hot) | met |
+| preamp: gain_low (block) | at least 3 V/V | 6.0347 V/V (ff_hot); 6.0347 to 10.229 | 6.0267 V/V (ff_hot) | met |
+| sense_latch: t_cq (block) | at most 25 ns | 3.8 ns (ss_cold); 3.25 to 3.8 | 2.65 ns (ss_cold) | met |
 
 The rows of the model, the scans, the sequencer's reset test and its flow are not built yet and
-stand in signoff/pending with the other unbuilt parts, as do the two unmet crossing rows
-(trip_margin_high_res_high_hot and fuse_voltage_res_high_hot_high_supply).
+stand in signoff/pending with the other unbuilt parts. The margin-high trip at ss, res low, 1.62 V,
+-40 C, a crossing that no locked corner reaches, is 2910 Ohm without mismatch, under its 3 kOhm
+limit; it is listed there too, with the reason in the margin-high window note.
+
+The drawn blocks in the same CI run:
 
 | Drawn block | Area (um2) | DRC (KLayout, Magic) | LVS | Layout |
 |---|---|---|---|---|
-| bias_mirror | 17654 | 0, 0 | match | doc/layout/bias_mirror.png |
+| bias_mirror | 15483 | 0, 0 | match | doc/layout/bias_mirror.png |
 | ref_select | 4669 | 0, 0 | match | doc/layout/ref_select.png |
 | preamp | 1745 | 0, 0 | match | doc/layout/preamp.png |
 | sense_latch | 325 | 0, 0 | match | doc/layout/sense_latch.png |
@@ -127,9 +128,10 @@ make setup read     # main job: the 64-bit pattern read at tt
 make setup check    # tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-The CI job took 36.6 min of wall time and 268 CPU-minutes on an 8-core machine (fresh clone of
-commit c1c2882), which is over the 30-minute aim and would not fit a 2-core machine's 120 minutes
-(listed in signoff/pending as ci_time).
+The CI job took 14.8 min of wall time and 106 CPU-minutes on an 8-core machine (fresh clone of
+commit 35f6893, nothing else running), and 50.2 min of wall time and 93 CPU-minutes restricted to
+2 cores of the same machine (taskset, while other runs used the other six cores for most of it).
+The slowest single bench run is an access search, about 5 minutes.
 
 `make layout` draws the core into build/layout, extracts each drawn block with `signoff extract`
 and merges each transistor's fingers into one multi-finger device (scripts/merge_fingers.py) in
