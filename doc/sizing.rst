@@ -76,7 +76,7 @@ trip at sf_hot 3837 to 3850 Ohm and at the crossing 4444 to 4453 Ohm (no mismatc
   +1.94 ns (t_AS -2.38 ns, t_CQ +4.32 ns: the least access falls at another clock placement),
   normal trip +0.01 Ohm, margin-high trip -4 Ohm at both corners, fuse voltage -0.8 and -0.3 mV.
   The schematic optimum ranks first of the four extracted candidates.
-- The extraction adds 1.6 to 2.2 ns of access time to every candidate. The lead of candidate 5
+- The extraction adds 1.6 to 2.2 ns of access time to every candidate. The advantage of candidate 5
   over candidate 0 (0.14 ns extracted) is less than the access search's step (0.31 ns), so the
   two are equal within the bench's resolution; the sizer's order stands.
 
