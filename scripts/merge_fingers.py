@@ -82,19 +82,22 @@ def merge(text):
             merged["nf"] += fingers
             merged["w"] += values["w"]
             for item in SUMMED:
-                merged[item] += values.get(item, 0.0)
+                if item in values:
+                    merged[item] = merged.get(item, 0.0) + values[item]
             continue
         merged = {"name": name, "nodes": (drain, gate, source, bulk), "model": model, "nf": fingers,
                   "w": values["w"], "others": others, "index": len(out)}
         for item in SUMMED:
-            merged[item] = values.get(item, 0.0)
+            if item in values:
+                merged[item] = values[item]
         groups[key] = merged
         out.append(None)
     if count == 0:
         raise MergeFailed("the extracted netlist holds no transistor")
     for merged in groups.values():
         words = [merged["name"], *merged["nodes"], merged["model"]]
-        words += [f"{item}={merged[item]:.6g}" for item in SUMMED]
+        # a junction that no finger gives is left to the model's own default, not written as 0
+        words += [f"{item}={merged[item]:.6g}" for item in SUMMED if item in merged]
         words += [f"w={merged['w']:.6g}", f"nf={merged['nf']}"]
         words += [f"{key}={value:.6g}" for key, value in merged["others"]]
         out[merged["index"]] = " ".join(words)

@@ -65,6 +65,13 @@ def test_a_device_with_fingers_already_merges_by_its_finger_width():
     assert (value(line, "w"), value(line, "nf")) == (12, 3)
 
 
+def test_junctions_that_no_finger_gives_are_not_written():
+    text, _, _ = merge(netlist(f"X0 d g s VSS {N} w=4 l=1", f"X1 s g d VSS {N} w=4 l=1"))
+    [line] = devices(text)
+    assert not re.search(r"\b(ad|as|pd|ps)=", line)
+    assert (value(line, "w"), value(line, "nf")) == (8, 2)
+
+
 def test_continuation_lines_are_read():
     text, _, after = merge(netlist(f"X0 d g s VSS {N} ad=1 pd=2", "+ as=1 ps=2 w=4 l=1", f"X1 d g s VSS {N} w=4 l=1"))
     assert after == 1

@@ -7,7 +7,8 @@ limit. The schematic of the sizes before the sizer's optimum had spread over 456
 A schematic run of the same design in a scratch configuration (signoff sim, variant netlists under
 build/) gave 4596 to 5429 Ohm, sigma 140 Ohm, so the miss was the design's and not the drawing's.
 
-Cause. The margin-high sense level (0.518 V there) sat about 22 mV under the clamp ceiling. Where
+Cause. The margin-high sense level (0.518 V there, schematic operating point of the sizes before
+the sizer's optimum) sat about 22 mV under the clamp ceiling. Where
 the fuse branch nears its ceiling, its mirror leaves saturation and the sense node stops following
 I x R, so the slope of the sense voltage against the fuse resistance falls and every offset in the
 path moves the trip by more Ohm. The sizer's clamps (l=0.35) and its mirror length had moved the
