@@ -66,13 +66,14 @@ def header(title, top=True):
 
 def supplies_and_dut(ibias_on=True):
     fuse_nodes = [f"FUSE{bit}" for bit in range(64)]
-    sink = (f"pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} 10u)" if ibias_on else "0")
+    sink = (f"pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} {{ibias}})" if ibias_on else "0")
     return f"""
 * SUPPLIES
 Vdd VDD 0 {{vdd}}
 Vload VLOAD 0 {{vdd}}
 
-* BIAS SINK, 10 uA WITH FINITE OUTPUT RESISTANCE
+* BIAS SINK, 10 uA NOMINAL WITH FINITE OUTPUT RESISTANCE
+.param ibias=10u
 Ibias IBIAS 0 {sink}
 Rbias_out IBIAS 0 20Meg
 
@@ -526,9 +527,9 @@ def standby_deck():
     pins["RDEN"] = pwl([(T_RDEN, 1), (STANDBY_OFF, 0)], 0)
     values = [eng(200 if ((bit >> 4) + (bit & 15)) & 1 == 0 else 10e3) for bit in range(64)]
     text = supplies_and_dut()
-    sink = (f"pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} 10u "
-            f"{eng(STANDBY_OFF)} 10u {eng(STANDBY_OFF + EDGE)} 0)")
-    text = text.replace(f"pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} 10u)", sink)
+    sink = (f"pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} {{ibias}} "
+            f"{eng(STANDBY_OFF)} {{ibias}} {eng(STANDBY_OFF + EDGE)} 0)")
+    text = text.replace(f"pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} {{ibias}})", sink)
     return f"""{header("efuse_read standby supply current after RDEN falls")}
 {text}
 {drivers(pins)}
@@ -642,8 +643,9 @@ def trip_deck(name):
 Vdd VDD 0 {{vdd}}
 Vload VLOAD 0 {{vdd}}
 
-* BIAS SINK, 10 uA WITH FINITE OUTPUT RESISTANCE
-Ibias IBIAS 0 10u
+* BIAS SINK, 10 uA NOMINAL WITH FINITE OUTPUT RESISTANCE
+.param ibias=10u
+Ibias IBIAS 0 {{ibias}}
 Rbias_out IBIAS 0 20Meg
 
 {drivers(pins)}
@@ -845,8 +847,8 @@ def row_scan_deck():
     observed = [name for name in SCAN_OUTPUTS if name not in pins]
     loads = "\n".join(f"Robserve_{name} {name} 0 1Meg" for name in observed)
     return f"""{header("efuse_read row scan, the sequencer in Icarus through d_cosim")}
-{supplies_and_dut().replace(f"Ibias IBIAS 0 pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} 10u)",
-                            "Bsink IBIAS 0 I = 10u * min(max(v(RDEN) / {vdd}, 0), 1)")}
+{supplies_and_dut().replace(f"Ibias IBIAS 0 pwl(0 0 {eng(T_RDEN)} 0 {eng(T_RDEN + EDGE)} {{ibias}})",
+                            "Bsink IBIAS 0 I = {ibias} * min(max(v(RDEN) / {vdd}, 0), 1)")}
 * SEQUENCER CLOCK AND RESET FROM THE TESTER
 Vclk clock 0 pulse(0 {{vdd}} {eng(SCAN_CLOCK / 2)} {eng(EDGE)} {eng(EDGE)} {eng(SCAN_CLOCK / 2 - EDGE)} {eng(SCAN_CLOCK)})
 Vrst reset 0 pwl(0 {{vdd}} {eng(SCAN_RESET)} {{vdd}} {eng(SCAN_RESET + EDGE)} 0)
