@@ -121,44 +121,53 @@ held through the low phase, until at least the least t_CQ after the next rising 
      - 1000
      -
      - ns
-     - wake-up 673 to 774 ns over the corners (ss_cold worst), budgeted at 1 us; CI run of commit 942a892
+     - the wake_up row, 673 to 774 ns over the corners and greatest at ss_cold, budgeted at 1 us; CI run of commit 942a892
    * - t_AS, address and MARGIN stable before CLK rises
      - 10.4
      -
      - ns
-     - the setup of the least access time at ss_cold (4.8 to 10.4 ns over the corners); CI run of commit 942a892
+     - the setup at the least access time of ss_cold, the greatest over the corners (4.8 to 10.4 ns); CI run of commit 942a892
    * - t_CQ, CLK rising to valid DOUT
      -
      - 7.5
      - ns
-     - at the access time's clock placement (2.8 to 7.5 ns over the corners); CI run of commit 942a892
+     - the greatest clock-to-DOUT at the least access time's clock placement over the corners (2.8 to 7.5 ns), not at ss_cold; CI run of commit 942a892
    * - Access, address change to valid DOUT
      -
      - 13.2
      - ns
-     - 11.1 to 13.2 ns (ss_cold); CI run of commit 942a892
+     - the access_time row, 11.1 ns at ff_hot to 13.2 ns at ss_cold; CI run of commit 942a892
    * - DOUT hold after the next rising CLK edge
      - 2.8
      -
      - ns
-     - least t_CQ of the access runs (ss_cold); CI run of commit 942a892
+     - the least t_CQ of the access runs, at ss_cold (13.2 ns access less its 10.4 ns setup); CI run of commit 942a892
 
 The access time is the least address-to-valid-DOUT time over the clock placements tried, so t_AS
-and t_CQ are those of that placement. Every 10 MHz bench changes the address 35 ns before the
-rising edge and reads every setting correctly. At the crossings the access time reaches 15.6 ns
-(ss, res high, 1.62 V, 125 C) and t_EN 774 ns (crossings record).
+and t_CQ are those of that placement. The t_AS and t_CQ limits come from different corners of the
+same run, the 10.4 ns setup from ss_cold and the 7.5 ns clock-to-DOUT from another corner, so their
+sum of 17.9 ns is longer than any corner's access time. Every 10 MHz bench changes the address
+35 ns before the rising edge and reads every setting correctly. At the crossings the access time
+reaches 15.6 ns (ss, res high, 1.62 V, 125 C) and t_EN 774 ns (crossings record).
 
 Characteristics
 ---------------
 
-Every row of the specification and every row that the project added, with its least, typical and
-greatest figure over the five corners (tt; ss_cold: ss, 1.62 V, -40 C; ff_hot: ff, 1.62 V,
-125 C; sf_hot: sf, 1.62 V, 125 C; fs_cold: fs, 1.62 V, -40 C) and, where the row has samples, over
-40 fixed-seed mismatch samples at each. Typical is the tt figure, or the mean of the tt samples.
-Rows at one corner (the crossing rows at ss_cold with 125 C or 1.98 V, the model, scan, logic and
-flow rows at tt) have that one figure. "Extracted core" is the read path as described at the top;
-"model" is the real-number model, characterised from the extracted core; "RTL" is the sequencer in
-Icarus; "routed layout" is the sequencer after the stock OpenROAD flow.
+Every row of the specification and every row that the project added is given with its least,
+typical and greatest figure over the five locked corners below and, where the row has samples,
+over 40 fixed-seed mismatch samples at each.
+
+- tt, with tt devices at 1.8 V and 27 C
+- ss_cold, with ss devices at 1.62 V and -40 C, res high and cap high
+- ff_hot, with ff devices at 1.98 V and 125 C, res low and cap low
+- sf_hot, with sf devices at 1.62 V and 125 C
+- fs_cold, with fs devices at 1.62 V and -40 C
+
+Typical is the tt figure, or the mean of the tt samples. Rows at one corner (the crossing rows at
+ss_cold with 125 C or 1.98 V, the model, scan, logic and flow rows at tt) have that one figure.
+"Extracted core" is the read path as described at the top; "model" is the real-number model,
+characterised from the extracted core; "RTL" is the sequencer in Icarus; "routed layout" is the
+sequencer after the stock OpenROAD flow.
 
 .. include:: datasheet_rows.rst
 
@@ -180,7 +189,7 @@ Supply current
      - 497.9 uA
      - 600 uA
      - supply_current row, CI run of commit 942a892
-   * - Standby (RDEN low), ff, 1.62 V, 125 C
+   * - Standby (RDEN low), ff_hot (ff, 1.98 V, 125 C)
      - 0.867 uA
      - 1 uA (stretch)
      - standby_current row, CI run of commit 942a892

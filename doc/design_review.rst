@@ -260,3 +260,33 @@ Figures in the last column come from the runs named there.
      - Every trip row and both crossing rows; known-answer tests of the search (a trip at a known
        resistance within one step, twice as high, the margin-low step, both out-of-range edges,
        inverted reads and a missing DOUT fail) in tests/test_trip_search.py.
+
+Review of the built design
+--------------------------
+
+Once the design was built and signed off, we read it again as a whole, the RTL and the documents
+included. The table has the same columns as the one above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B4
+     - DOUT unknown during a scan. dout != expected is X, the failure branch is not taken and PASS
+       stays 1.
+     - a broken part scans as a pass
+     - The comparison is now !==, so an unknown DOUT counts as a failure. Synthesis gives the same
+       cell counts as before, and the flow the same slacks.
+     - test_unknown_dout_fails_the_scan, with DOUT driven X at address 37 in one scan and Z at
+       address 20 in another, both of which end with PASS low at that address.
+   * - B6
+     - The datasheet gave ff_hot as ff, 1.62 V, 125 C and took t_AS and t_CQ from different runs
+       without saying so.
+     - wrong published conditions
+     - The corner list is corrected, and each timing figure names its run and corner.
+     - datasheet

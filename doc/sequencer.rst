@@ -57,8 +57,9 @@ sample of address 63, rden falls and done rises, 484 cycles (4.84 us) after the 
 start. A mismatch clears pass and latches the address only while pass is still high, so later
 failures never overwrite the first.
 
-The sequencer compares dout with != so that it synthesises. An unknown dout would therefore count
-as a match in simulation, and the scan benches count unknown samples themselves.
+The sequencer compares dout with the case inequality !==, so an unknown dout (X or Z) counts as a
+failure in simulation, and synthesis builds it as an ordinary inequality. The scan benches still
+count unknown samples, which point at a read's timing rather than at a fuse.
 
 Checks
 ------

@@ -33,7 +33,9 @@ module efuse_scan #(
   logic [COUNT_WIDTH-1:0] count;  // cycles left in the state, less one
   logic                   mismatch;
 
-  assign mismatch = dout != expected[address];
+  // A case inequality, so that an X or Z on dout fails the scan in simulation. Synthesis
+  // builds it as an ordinary inequality.
+  assign mismatch = dout !== expected[address];
 
   always_ff @(posedge clk) begin
     if (rst) begin

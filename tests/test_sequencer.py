@@ -134,3 +134,28 @@ def test_missing_characterisation_fails(tmp_path):
     assert result.returncode != 0
     assert "characterise.py" in result.stderr
     assert "expectations_met" not in result.stdout
+
+
+# UNKNOWN DOUT
+def run_unknown_scan(tmp_path, *plusargs):
+    sources = [ROOT / "rtl" / "efuse_scan.sv", ROOT / "rtl" / "tb" / "scan_unknown_tb.sv"]
+    output = simulate(sources, tmp_path / "run", plusargs)
+    return {name: figure(output, name) for name in ("scan_ended", "reads", "pass", "fail_address")}
+
+
+@pytest.mark.parametrize("level, address", [("x", 37), ("z", 20)])
+def test_unknown_dout_fails_the_scan(tmp_path, level, address):
+    result = run_unknown_scan(tmp_path, f"+unknown={level}", f"+unknown_address={address}")
+    assert result == {"scan_ended": 1, "reads": 64, "pass": 0, "fail_address": address}
+
+
+def test_known_dout_passes_the_scan(tmp_path):
+    result = run_unknown_scan(tmp_path, "+unknown=none")
+    assert result == {"scan_ended": 1, "reads": 64, "pass": 1, "fail_address": 0}
+
+
+@pytest.mark.parametrize("plusargs", [(), ("+unknown=w", "+unknown_address=5"), ("+unknown=x",),
+                                      ("+unknown=z", "+unknown_address=64")])
+def test_unknown_scan_without_its_settings_fails(tmp_path, plusargs):
+    with pytest.raises(SimulationError):
+        run_unknown_scan(tmp_path, *plusargs)

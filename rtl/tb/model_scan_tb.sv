@@ -46,7 +46,8 @@ module model_scan_tb;
 
   // READ MONITOR
   // Every strobe must read the next address in turn, and dout must be known where the sequencer
-  // samples it, at the edge that drops the strobe; X there would compare as a match.
+  // samples it, at the edge that drops the strobe. The sequencer fails an unknown sample too, but
+  // the count tells a broken read from a misread fuse.
   int reads, out_of_order, unknown_samples;
 
   always @(posedge strobe) begin
