@@ -36,11 +36,13 @@ test:
 
 check: test signoff
 
-# DRAWN CORE, THEN EACH BLOCK EXTRACTED BY signoff extract (ITS OWN CONFIGURATION) WITH ITS FINGERS
-# MERGED INTO MULTI-FINGER DEVICES, THE NETLISTS THAT signoff/efuse_read.toml SIMULATES
+# EACH BLOCK DRAWN BY ITS OWN SCRIPT IN layout/, THEN EXTRACTED BY signoff extract (ITS OWN CONFIGURATION)
+# WITH ITS FINGERS MERGED INTO MULTI-FINGER DEVICES, THE NETLISTS THAT signoff/efuse_read.toml SIMULATES
 DRAWN := bias_mirror ref_select preamp sense_latch
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	for cell in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl || exit 1; \
+	done
 	for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell --out build/extract_log/$$cell --to build/extracted || exit 1; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \

@@ -257,7 +257,7 @@ makes noise in ngspice (``make noise``, commit 682c4c9, extracted core; noise es
 Layout
 ------
 
-The core is drawn by one Magic script from the kit's device generators. Matched devices share
+The core is drawn by Magic scripts, one a block, from the kit's device generators. Matched devices share
 rows in ABBA order with a dummy at each end, the latch's input pair is a cross-quad, and the poly
 taps are unit segments placed symmetrically about the array centre. Each drawn block passes DRC (KLayout and Magic, 0 errors) and LVS in its
 own configuration (CI run of commit 942a892).

@@ -31,8 +31,8 @@ results were replaced by this one.
 Layout stage
 ------------
 
-``make size-layout COUNT=4 SIZE_JOBS=3`` drew the four best schematic candidates with
-layout/core.tcl, each into its own folder with its own sized schematic, extracted them with
+``make size-layout COUNT=4 SIZE_JOBS=3`` drew the four best schematic candidates with the block
+scripts in layout/, each into its own folder with its own sized schematic, extracted them with
 ``signoff extract`` through sizing/layout_stage.toml (one ``-D cand=N``, --out and --to a
 candidate), merged each transistor's fingers as ``make layout`` does for the sign-off runs, and
 ran every deck and corner of the schematic stage on the extracted core: trip_normal and access at

@@ -41,7 +41,7 @@ WIDTH_AREA_MIN = 100   # pair W x L, um2, from its mismatch budget
 
 
 def pair_fingers(width):
-    # same rule and rounding (half away from zero) as draw_preamp in layout/core.tcl
+    # same rule and rounding (half away from zero) as layout/preamp.tcl
     return 4 * max(1, math.floor(width / 40 + 0.5))
 
 
@@ -53,8 +53,9 @@ def clamp_fingers(width):
 
 
 def replica_fingers(width):
-    # an even count keeps the replica's middle strip on the block's centre line, where draw_bias_mirror
-    # runs VBP; same rule and rounding as there, from the clamp width (8 times the replica's)
+    # an even count keeps the replica's middle strip on the block's centre line, where
+    # layout/bias_mirror.tcl runs VBP; same rule and rounding as there, from the clamp width (8 times
+    # the replica's)
     return 2 * max(1, math.floor(width * 8 / 64 + 0.5))
 
 

@@ -25,8 +25,8 @@ ROOT = size.ROOT
 RESULTS = ROOT / "sizing" / "results_layout.csv"
 WORK = ROOT / "build" / "sizing" / "layout"
 CONFIG = "sizing/layout_stage.toml"
-LAYOUT_SCRIPT = "layout/core.tcl"
-ENVIRONMENT = {"pair_w": "PAIR_W", "pair_l": "PAIR_L", "mirror_l": "MIRROR_L",   # read by layout/core.tcl
+LAYOUT_SCRIPTS = [f"layout/{cell}.tcl" for cell in ("bias_mirror", "ref_select", "preamp", "sense_latch")]
+ENVIRONMENT = {"pair_w": "PAIR_W", "pair_l": "PAIR_L", "mirror_l": "MIRROR_L",   # read by preamp.tcl, bias_mirror.tcl
                "clamp_w": "CLAMP_W", "clamp_l": "CLAMP_L"}
 COUNT_MAX = 12
 JOBS_MAX = 3   # shared machine
@@ -82,18 +82,21 @@ def check_netlist(path, cell, ports):
 
 
 def draw(folder, sizes, timeout):
-    """Runs the layout script with the candidate's sizes; the cells drawn are the GDS files it wrote."""
+    """Runs every block's layout script with the candidate's sizes; the cells drawn are the GDS files they wrote."""
     environment = dict(os.environ, LAYOUT_OUT=str(folder / "layout"))
     environment.update({ENVIRONMENT[name]: f"{value:g}" for name, value in sizes.items()})
     rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), LAYOUT_SCRIPT],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=timeout)
-    (folder / "layout.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LayoutFailed(f"the layout script exited {result.returncode}, see layout.log")
+    log = ""
+    for script in LAYOUT_SCRIPTS:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script],
+                                cwd=ROOT, env=environment, capture_output=True, text=True, timeout=timeout)
+        log += f"# {script}\n" + result.stdout + result.stderr
+        (folder / "layout.log").write_text(log)
+        if result.returncode != 0:
+            raise LayoutFailed(f"{script} exited {result.returncode}, see layout.log")
     cells = sorted(path.stem for path in (folder / "layout").glob("*.gds"))
     if not cells:
-        raise LayoutFailed("the layout script wrote no cell")
+        raise LayoutFailed("the layout scripts wrote no cell")
     return cells
 
 

@@ -56,10 +56,11 @@ def test_garbled_netlist_fails(tmp_path, garbled):
         check_netlist(write(tmp_path, garbled), "sense_latch", PORTS)
 
 
-def test_configuration_lists_every_block_the_layout_script_can_draw():
+def test_configuration_lists_every_block_the_layout_scripts_can_draw():
     config = tomllib.loads((size_layout.ROOT / size_layout.CONFIG).read_text())
-    script = (size_layout.ROOT / size_layout.LAYOUT_SCRIPT).read_text()
-    drawn = set(re.findall(r"^proc draw_(\w+)", script, re.MULTILINE))
+    drawn = set()
+    for script in size_layout.LAYOUT_SCRIPTS:
+        drawn |= set(re.findall(r"^write_cell (\w+)", (size_layout.ROOT / script).read_text(), re.MULTILINE))
     assert {"sense_latch", "ref_select", "preamp"} <= drawn
     assert drawn <= set(config["library"]["cells"])
     assert "bias_mirror" in config["library"]["cells"]

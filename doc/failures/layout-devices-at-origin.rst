@@ -1,8 +1,9 @@
 Layout script stacked every ref_select device at the origin
 ============================================================
 
-Seen in the first build of layout/core.tcl: extraction found two resistors with negative widths
-and no transistors, and the GDS held one column of overlapping devices at (0, 0).
+Seen in the first build of the ref_select layout, now layout/ref_select.tcl: extraction found two
+resistors with negative widths and no transistors, and the GDS held one column of overlapping
+devices at (0, 0).
 
 Cause. The kit's ``sky130::<device>_draw`` procedures reset the box to the origin before they
 draw, so the point given to them was ignored. A second fault showed up in the same build.

@@ -10,5 +10,6 @@ the cut. The latch's 0.23 um tracks at their tight pitch had been drawn with pad
 along each wire and with wire ends run on by half their width, so the kit's pads met the
 neighbouring tracks and some short wires no longer covered the pads they ended on.
 
-Fix. The latch keeps its own ``sense_latch_via`` and ``sense_latch_wire``, built on the common
-``rect`` and ``wire``, and draws the geometry that was signed off before the merge.
+Fix. The latch keeps its own ``sense_latch_via``, built on the common ``rect``, draws its wires
+with the common ``wire`` with ends ``over``, which runs them on by half their width, and so draws
+the geometry that was signed off before the merge.

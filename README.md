@@ -11,7 +11,8 @@ the reference side takes 2.5 more bleed units, which centres that trip at about 
 4 kOhm tap in its 3 to 5 kOhm window. A PMOS-input preamplifier with cross-coupled diode loads
 amplifies the difference of the two sense nodes and an NMOS-input StrongARM latch decides on the
 rising edge of CLK. The core (bias_mirror, ref_select, preamp and sense_latch) is drawn in Magic
-from the kit's device generators by one script, layout/core.tcl, and every row is judged on its
+from the kit's device generators by one script a block in layout/ (bias_mirror.tcl, ref_select.tcl,
+preamp.tcl and sense_latch.tcl, on the procedures of common.tcl), and every row is judged on its
 extraction.
 
 ```
@@ -168,7 +169,7 @@ ACCESS_RUN), and `make noise`, which it runs first, gives the figures of the noi
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top efuse_read.spice, which only wires them |
-| layout/ | core.tcl, the Magic script that draws bias_mirror, ref_select, preamp and sense_latch |
+| layout/ | the Magic scripts that draw bias_mirror, ref_select, preamp and sense_latch, one a block, and common.tcl, the procedures they share |
 | bench/ | ngspice decks, one a bench; offset.sp, column_bbm.sp, bias_mirror_alone.sp, ref_select_alone.sp and the datasheet decks preamp_transfer.sp, preamp_noise.sp and poly_noise.sp are hand-written, the rest are written by scripts/make_benches.py |
 | scripts/ | generators of bench/ and of ip/fuse_array.spice, the extraction's finger merge, and the plot scripts |
 | model/ | the real-number model, its characterisation from block simulations, its trip-search testbench and the model bench |
