@@ -34,12 +34,25 @@ XMbleedf SNF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=18 ad=23.2 as=23.2
 XMbleedr SNR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=18 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; matches the fuse bleed
 
 * MARGIN-HIGH CENTRING
-* Two and a half more bleed units on the reference side at margin-high take the reference current
-* to about 0.86 of the fuse current. That centres the margin-high trip in its 3 to 5 kOhm window,
-* because the 4 kOhm tap with its switches spans 3.8 to 5.1 kOhm over the res corners and temperature,
-* and it keeps the margin-high sense level (0.49 V there) about 35 mV under the clamp ceiling.
-XMcentre_sw SNR SEL_HI CENTRE_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, on only at margin-high
-XMcentre CENTRE_D VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 2.5 bleed units at the units' W/L, 14 uA
+* The margin-high trip is k times the 4 kOhm tap, k the ratio of the tap's current to the fuse's.
+* The tap rises 16% from -40 to 125 C, so k must fall with temperature: about 1.05 cold and 0.9
+* hot. A splitter shares 20 uA between a weak-inversion diode and a poly resistor of the taps'
+* kind. The resistor takes VGS/R, which falls with temperature and with the poly corner, and the
+* diode takes the rest. At margin-high the reference side gets a fixed source from the mirror and
+* loses a copy of the diode current, so the tap gets extra current that is largest cold and at res
+* low, where the tap is smallest.
+XMspl_p SPL_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 4 units, 20 uA into the splitter
+XMspl_pc SPL VBPC SPL_S VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; cascode
+XMspl SPL SPL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=12.18 as=12.18 pd=96.9 ps=96.9 ; wide, so weak inversion and a steep VGS against temperature
+XRspl SPL VSS sky130_fd_pr__res_generic_po w=1 l=880 ; about 44 kOhm, 12 uA of the 20 at tt and 27 C
+XMspl_off SPL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; splitter low in standby
+XMsel_hi_bn SEL_HI_B SEL_HI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static
+XMsel_hi_bp SEL_HI_B SEL_HI VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; static
+XMctr_src CTR_SS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 5 units, 25 uA fixed source
+XMctr_srcc CTR_SD VBPC CTR_SS VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; cascode
+XMctr_swp SNR SEL_HI_B CTR_SD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; switch, on only at margin-high
+XMctr_sink CTR_D SPL VSS VSS sky130_fd_pr__nfet_01v8 w=272 l=1 nf=54 ad=39.4 as=39.4 pd=304.6 ps=304.6 ; 3.4 splitter diodes, about 26 uA at tt
+XMctr_sw SNR SEL_HI CTR_D VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; switch, on only at margin-high
 
 * CLAMP GATE
 * VCLAMP = VGS of a replica at the clamp's density + 25 uA x (a quarter-size copy of the reference
