@@ -3,9 +3,10 @@ CORNER ?= tt
 PYTHON ?= python3
 COUNT ?= 8
 SIZE_JOBS ?= 3
+JOBS ?= 4
 BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low trip_high offset preamp_gain column_bbm row_scan model
 
-.PHONY: setup generate $(BENCHES) signoff size size-layout test check layout rtl crossings noise plots layout-plots
+.PHONY: setup generate $(BENCHES) signoff size size-layout test check layout rtl crossings margin-high-crossings noise plots layout-plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -56,6 +57,11 @@ rtl:
 # ONE RUN OF EACH SHORT BENCH AT THE CROSSING CORNERS, TABLE IN build/crossings/table.md
 crossings: layout
 	$(PYTHON) crossings/run.py
+
+# MARGIN-HIGH TRIP, 40 SAMPLES, AT THE RES-LOW COLD CROSSINGS THAT NO LOCKED CORNER REACHES
+# (the res-high 125 C end is a row of signoff/efuse_read.toml); figures in build/margin_high_crossings/spec/table.md
+margin-high-crossings: layout
+	signoff sim crossings/efuse_read.toml trip_high --corner ss_res_low,fs_res_low --samples 40 -j $(JOBS) --out build/margin_high_crossings
 
 # NOISE OF THE PREAMP AND LATCH AND THE POLY REFERENCE'S THERMAL NOISE, AT EVERY CORNER
 # The noise decks select ngspice's default solver themselves, because .noise does not run under KLU.

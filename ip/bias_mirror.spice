@@ -51,7 +51,7 @@ XMsel_hi_bp SEL_HI_B SEL_HI VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.43
 XMctr_src CTR_SS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 5 units, 25 uA fixed source
 XMctr_srcc CTR_SD VBPC CTR_SS VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; cascode
 XMctr_swp SNR SEL_HI_B CTR_SD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; switch, on only at margin-high
-XMctr_sink CTR_D SPL VSS VSS sky130_fd_pr__nfet_01v8 w=272 l=1 nf=54 ad=39.4 as=39.4 pd=304.6 ps=304.6 ; 3.4 splitter diodes, about 26 uA at tt
+XMctr_sink CTR_D SPL VSS VSS sky130_fd_pr__nfet_01v8 w=270 l=1 nf=54 ad=39.2 as=39.2 pd=303.8 ps=303.8 ; 54 fingers of the splitter diode's 16, about 26 uA at tt
 XMctr_sw SNR SEL_HI CTR_D VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; switch, on only at margin-high
 
 * CLAMP GATE
