@@ -4,7 +4,7 @@ PYTHON ?= python3
 COUNT ?= 8
 SIZE_JOBS ?= 3
 JOBS ?= 4
-BENCHES := read checkerboard access fuse_voltage standby trip_normal trip_low trip_high offset preamp_gain column_bbm row_scan model
+BENCHES := read checkerboard access first_read fuse_voltage standby trip_normal trip_low trip_high offset preamp_gain column_bbm row_scan model
 
 .PHONY: setup generate $(BENCHES) signoff size size-layout test check layout rtl crossings margin-high-crossings noise plots layout-plots
 

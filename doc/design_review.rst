@@ -276,6 +276,19 @@ included. The table has the same columns as the one above.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - B3
+     - ss, res high, 1.62 V, 125 C, margin-high, first strobe exactly t_EN after RDEN. VCLAMP was
+       still 54 mV under its level and SNR 8 mV, and both settle into a tenth of the signal of a
+       fuse 3% off the trip only after 1.85 and 1.21 us (2.28 and 2.22 us at -40 C). The wake_up
+       row times only the normal reference.
+     - misses t_EN at margin-high
+     - Not mended. A start-up copy of the clamp-gate generator, tied on for a window after RDEN,
+       brought both under 0.92 us at 125 C but followed the mirror's start-up overshoot and put an
+       open fuse at 0.657 V at 1.98 V (failure note on first-read settling). The first read still
+       comes out right at both cases.
+     - Project rows first_read_margin_high, wake_up_clamp_gate and wake_up_margin_high at ss_cold,
+       and their res_high_hot versions at 125 C (first_read bench, schematic runs), the last four
+       in signoff/pending.
    * - B4
      - DOUT unknown during a scan. dout != expected is X, the failure branch is not taken and PASS
        stays 1.
