@@ -11,7 +11,8 @@ Vdd VDD 0 {vdd}
 Vload VLOAD 0 {vdd}
 
 * BIAS SINK, 10 uA WITH FINITE OUTPUT RESISTANCE
-Ibias IBIAS 0 10u
+.param ibias=10u
+Ibias IBIAS 0 {ibias}
 Rbias_out IBIAS 0 20Meg
 
 * PIN DRIVERS THROUGH A SOURCE IMPEDANCE

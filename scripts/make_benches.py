@@ -588,7 +588,8 @@ Venb drive_enb 0 0
 Renb drive_enb ENB {R_SOURCE}
 
 * BIAS SINK, 10 UA WITH FINITE OUTPUT RESISTANCE, AND THE SENSE NODES ON 2 KOHM LOADS
-Ibias IBIAS 0 10u
+.param ibias=10u
+Ibias IBIAS 0 {{ibias}}
 Rbias_out IBIAS 0 20Meg
 Xbias VDD 0 IBIAS EN ENB 0 SNF SNR VBP VBPC bias_mirror
 Rsnf SNF 0 2k
@@ -774,7 +775,8 @@ Ven drive_en 0 {{vdd}}
 Ren drive_en EN {R_SOURCE}
 Venb drive_enb 0 0
 Renb drive_enb ENB {R_SOURCE}
-Ibias IBIAS 0 10u
+.param ibias=10u
+Ibias IBIAS 0 {{ibias}}
 Rbias_out IBIAS 0 20Meg
 Xbias VDD 0 IBIAS EN ENB 0 SNF SNR VBP VBPC bias_mirror
 Rsnf SNF 0 2k
