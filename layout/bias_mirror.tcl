@@ -128,14 +128,19 @@ set size [dict create \
     input      [list w 8 l $mirror_l nf 2] \
     nref_p     [list w 4 l $mirror_l nf 1] \
     clampb     [list w 20 l $mirror_l nf 5] \
+    spl_src    [list w 16 l $mirror_l nf 4] \
+    ctr_src    [list w 20 l $mirror_l nf 5] \
     cas        [list w 2 l [expr {2.5 * $mirror_l}] nf 1] \
     clamp      [list w $clamp_w l $clamp_l nf [expr {int(round($clamp_w / 4.0))}]] \
     replica    [list w [expr {$clamp_w / 8.0}] l $clamp_l nf [expr {2 * max(1, int(floor($clamp_w / 64.0 + 0.5)))}]] \
     bleed      [list w 144 l 2 nf 18] \
     nref       [list w 8 l 2 nf 1] \
     cas_n      [list w 8 l 2 nf 1] \
-    centre     [list w 20 l 2 nf 2] \
-    centre_sw  [list w 2 l 0.15 nf 1] \
+    splitter   [list w 80 l 1 nf 16] \
+    sink       [list w 270 l 1 nf 54] \
+    ctr_sw     [list w 8 l 0.15 nf 2] \
+    sel_n      [list w 0.5 l 0.15 nf 1] \
+    sel_p      [list w 1.5 l 0.25 nf 1] \
     bias_t     [list w 2 l 0.15 nf 1] \
     rep_n      [list w 8 l 0.15 nf 1] \
     rep_p      [list w 4 l 0.15 nf 1] \
@@ -146,6 +151,9 @@ set rclamp_w 2
 set rclamp_l 645.28     ;# 32 units
 set rclamp_unit 20.165  ;# unit length of the reference taps
 set rclamp_count [expr {int(round($rclamp_l / $rclamp_unit))}]
+set rspl_w 1
+set rspl_l 880          ;# about 44 kOhm
+set rspl_count 44       ;# 20 um units
 set cclamp_w 64
 set cclamp_l 64
 set cclamp_split 2      ;# units a side
@@ -163,7 +171,7 @@ set tracks {}
 set drops {}
 set trunks {}
 
-# MIRROR ROW: NMOS REFERENCE FEED, FUSE AND REFERENCE PAIRS ROUND THE INPUT, CLAMP BIAS
+# MIRROR ROW: NMOS REFERENCE FEED, FUSE AND REFERENCE PAIRS ROUND THE INPUT, CLAMP BIAS, CENTRING
 set left [abba [expr {$branch_nf / 4}]]
 set order [concat $left [lrepeat [expr {$input_nf / 2}] I] [lreverse $left]]
 set strips {VBN VDD}
@@ -177,15 +185,21 @@ set mirror_nf [expr {[llength $strips] - 1}]
 set input_strip [expr {2 + 2 * [llength $left] + 2 * ($input_nf / 4)}]
 set calls [list \
     [row_dummy XMmirror_dl $pfet 4 $mirror_l VDD] \
-    [row_call XMmirror $pfet 4 $mirror_l $mirror_nf $strips [lrepeat $mirror_nf VBP]] \
-    [row_dummy XMmirror_dr $pfet 4 $mirror_l VDD]]
+    [row_call XMmirror $pfet 4 $mirror_l $mirror_nf $strips [lrepeat $mirror_nf VBP]]]
+# The centring sources take a diffusion of their own, because the clamp bias may end the first
+# one on an odd count.
+set strips [supply_strips VDD [list SPL_S $spl_src_nf CTR_SS $ctr_src_nf]]
+set centring_nf [expr {[llength $strips] - 1}]
+lappend calls \
+    [row_call XMcentring $pfet 4 $mirror_l $centring_nf $strips [lrepeat $centring_nf VBP]] \
+    [row_dummy XMmirror_dr $pfet 4 $mirror_l VDD]
 set ytop 0.0
 set row [matched_row p $ytop 0.3 $calls [list 1 $input_strip 0]]
-dict set row slots [slot_heights $row {FUSE_S REF_S VBP_S VBN CLB_S}]
+dict set row slots [slot_heights $row {FUSE_S REF_S VBP_S VBN CLB_S SPL_S CTR_SS}]
 dict set rows mirror $row
 set ring_top [expr {[dict get $row y1] - $margin}]
 
-# CASCODE ROW: GROUPS ROUND THE INPUT CASCODE, CLAMP BIAS CASCODE AT THE END
+# CASCODE ROW: GROUPS ROUND THE INPUT CASCODE, CLAMP BIAS AND CENTRING CASCODES AT THE END
 set group_nf [expr {$branch_nf / $cascode_groups}]
 set left [abba [expr {$cascode_groups / 2}]]
 set order [concat $left I [lreverse $left]]
@@ -208,16 +222,24 @@ foreach side $order {
 set strips {}
 for {set k 0} {$k <= $clampb_nf} {incr k} {lappend strips [expr {$k % 2 ? "VCLAMP" : "CLB_S"}]}
 lappend calls [row_call XMclampbc $pfet 4 $mirror_l $clampb_nf $strips [lrepeat $clampb_nf VBPC]]
+foreach {name source drain nf} [list XMspl_pc SPL_S SPL $spl_src_nf XMctr_srcc CTR_SS CTR_SD $ctr_src_nf] {
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$k % 2 ? $drain : $source}]}
+    lappend calls [row_call $name $pfet 4 $mirror_l $nf $strips [lrepeat $nf VBPC]]
+}
 lappend calls [row_dummy XMcascode_dr $pfet 4 $mirror_l VDD]
 set row [matched_row p [expr {$ring_top - $margin}] 0.3 $calls [list $input_call [expr {$input_nf / 2}] 0]]
 set slots [slot_heights $row {FUSE_S FUSE_D REF_S REF_D VBP_S VBP}]
-dict set slots CLB_S [dict get $slots VBP_S]
-dict set slots VCLAMP [dict get $slots VBP]
+# the tail cascodes lie side by side, so their tracks share the input cascode's two slots
+foreach {source drain} {CLB_S VCLAMP SPL_S SPL CTR_SS CTR_SD} {
+    dict set slots $source [dict get $slots VBP_S]
+    dict set slots $drain [dict get $slots VBP]
+}
 dict set row slots $slots
 dict set rows cascode $row
 set ring_top [expr {[dict get $row y1] - $margin}]
 
-# PMOS SWITCHES, CASCODE BIAS DIODE AND REPLICA SELECT PMOS
+# PMOS SWITCHES, CASCODE BIAS DIODE, REPLICA SELECT PMOS, CENTRING SWITCH AND SEL_HI INVERTER
 set channel_nets {VBPC ENB VSS EN}
 set top_margin [expr {1.2 - 0.18 + ([llength $channel_nets] - 1) * 0.56}]
 set calls [list \
@@ -225,9 +247,18 @@ set calls [list \
     [row_call_at 31 XMbias_tp $pfet $bias_t_wf $bias_t_l 1 {VBP IBIAS} {ENB}] \
     [row_call_at 33 XMrep_sp $pfet $rep_p_wf $rep_p_l 1 {REP_S REP_1} {VSS}] \
     [row_call_at 35 XMrep_cp $pfet $rep_p_wf $rep_p_l 1 {REP_1 REP_2} {VSS}] \
-    [row_call_at 37 XMoff_vbp $pfet $off_wf $off_l 1 {VBP VDD} {EN}]]
+    [row_call_at 37 XMoff_vbp $pfet $off_wf $off_l 1 {VBP VDD} {EN}] \
+    [row_call_at 45.5 XMsel_hi_bp $pfet $sel_p_wf $sel_p_l 1 {VDD SEL_HI_B} {SEL_HI}] \
+    [row_call_at 52 XMctr_swp_0 $pfet $ctr_sw_wf $ctr_sw_l 1 {CTR_SD SNR} {SEL_HI_B}] \
+    [row_call_at 53.5 XMctr_swp_1 $pfet $ctr_sw_wf $ctr_sw_l 1 {SNR CTR_SD} {SEL_HI_B}]]
 set row [matched_row p [expr {$ring_top - $top_margin}] 1.0 $calls {}]
-dict set row slots [slot_heights $row {VBPC VBP IBIAS REP_S REP_1 REP_2}]
+set slots [slot_heights $row {VBPC VBP IBIAS REP_S REP_1 REP_2}]
+# The tracks of these slots end left of x = 44, so the devices right of it reuse the heights.
+# Three more slots would reach the tap ring.
+foreach {net other} {SNR VBP CTR_SD IBIAS SEL_HI_B REP_S} {
+    dict set slots $net [dict get $slots $other]
+}
+dict set row slots $slots
 set channels {}
 foreach net $channel_nets k [lsearch -all $channel_nets *] {
     dict set channels $net [expr {[dict get $row pad_y] + 0.6 + $k * 0.56}]
@@ -237,7 +268,7 @@ dict set row top_margin $top_margin
 dict set rows pmisc $row
 set ring_top [expr {[dict get $row y1] - $margin - 1.6}]
 
-# NMOS SWITCHES AND REPLICA STACK
+# NMOS SWITCHES, REPLICA STACK, CENTRING SWITCH, SPLITTER OFF DEVICE AND SEL_HI INVERTER
 set channel_nets {ENB EN VDD}
 set top_margin [expr {1.2 - 0.165 + ([llength $channel_nets] - 1) * 0.56}]
 set calls [list \
@@ -248,9 +279,13 @@ set calls [list \
     [row_call_at -20 XMrep_cn $nfet $rep_n_wf $rep_n_l 1 {REP_1 REP_2} {VDD}] \
     [row_call_at -18 XMrep_acc $nfet $rep_n_wf $rep_n_l 1 {REP_2 REP_3} {VDD}] \
     [row_call_at -16 XMoff_clamp $nfet $off_wf $off_l 1 {VCLAMP VSS} {ENB}] \
-    [row_call_at 31 XMoff_snr $nfet $off_wf $off_l 1 {SNR VSS} {ENB}]]
+    [row_call_at 31 XMoff_snr $nfet $off_wf $off_l 1 {SNR VSS} {ENB}] \
+    [row_call_at 47.5 XMsel_hi_bn $nfet $sel_n_wf $sel_n_l 1 {VSS SEL_HI_B} {SEL_HI}] \
+    [row_call_at 49.5 XMctr_sw_0 $nfet $ctr_sw_wf $ctr_sw_l 1 {CTR_D SNR} {SEL_HI}] \
+    [row_call_at 51 XMctr_sw_1 $nfet $ctr_sw_wf $ctr_sw_l 1 {SNR CTR_D} {SEL_HI}] \
+    [row_call_at 56 XMspl_off $nfet $off_wf $off_l 1 {SPL VSS} {ENB}]]
 set row [matched_row n [expr {$ring_top - $top_margin}] 1.0 $calls {}]
-dict set row slots [slot_heights $row {SNF SNR VBN VBP IBIAS REP_S REP_1 REP_2 REP_3 VCLAMP}]
+dict set row slots [slot_heights $row {SNF SNR VBN VBP IBIAS REP_S REP_1 REP_2 REP_3 VCLAMP CTR_D SPL SEL_HI_B}]
 set channels {}
 foreach net $channel_nets k [lsearch -all $channel_nets *] {
     dict set channels $net [expr {[dict get $row pad_y] + 0.6 + $k * 0.56}]
@@ -286,7 +321,7 @@ dict set row slots [slot_heights $row {SNF FUSE_D SNR REF_D VCLAMP REP_S}]
 dict set rows clamp $row
 set ring_top [expr {[dict get $row y1] - $margin}]
 
-# BLEED ROW: NMOS REFERENCE, BLEED PAIRS, CASCODE BIAS SINK; CENTRING UNIT AND ITS SWITCH
+# BLEED ROW: NMOS REFERENCE, BLEED PAIRS, CASCODE BIAS SINK
 set order [abba [expr {$bleed_nf / 2}]]
 set strips [list VBN VSS]
 foreach side $order {
@@ -297,35 +332,67 @@ set main_nf [expr {[llength $strips] - 1}]
 set calls [list \
     [row_dummy XMbleed_dl $nfet $bleed_wf $bleed_l VSS] \
     [row_call XMbleed $nfet $bleed_wf $bleed_l $main_nf $strips [lrepeat $main_nf VBN]] \
-    [row_dummy XMbleed_dr $nfet $bleed_wf $bleed_l VSS] \
-    [row_call XMcentre $nfet $centre_wf $centre_l $centre_nf {VSS CENTRE_D VSS} {VBN VBN}] \
-    [row_call XMcentre_sw $nfet $centre_sw_wf $centre_sw_l 1 {CENTRE_D SNR} {SEL_HI}]]
+    [row_dummy XMbleed_dr $nfet $bleed_wf $bleed_l VSS]]
 set row [matched_row n [expr {$ring_top - $margin}] 0.7 $calls [list 1 [expr {$main_nf / 2}] 0]]
-set slots [slot_heights $row {SNF SNR VBN CENTRE_D}]
+set slots [slot_heights $row {SNF SNR VBN}]
 dict set slots VBPC [dict get $slots VBN]
 dict set row slots $slots
 dict set rows bleed $row
-set ring_top [expr {min([dict get $row y1], [dict get $slots CENTRE_D] - 0.3) - $margin}]
+set ring_top [expr {[dict get $row y1] - $margin}]
 
-# RCLAMP: UNIT SEGMENTS IN SERIES WITH A DUMMY AT EACH END
-# The units stand 0.21 um apart, the spacing of the kit's own resistor arrays. They are drawn on
-# y = 0 and then moved under the bleed row, because a unit's height is known only once drawn.
-set segments [expr {$rclamp_count + 2}]
+# SPLITTER ROW: DIODE AND CENTRING SINK INTERLEAVED ON ONE FINGER
+# Each drain strip carries two fingers, so the pair is spread strip by strip.
+if {$splitter_wf != $sink_wf || $splitter_l != $sink_l || $splitter_nf % 2 || $sink_nf % 2} {
+    error "bias_mirror: splitter and sink must share one finger and have even finger counts"
+}
+set strips [list VSS]
+foreach side [spread [expr {$splitter_nf / 2}] [expr {$sink_nf / 2}]] {
+    lappend strips [dict get {A SPL B CTR_D} $side] VSS
+}
+set splitter_row_nf [expr {[llength $strips] - 1}]
+set calls [list \
+    [row_dummy XMsplitter_dl $nfet $splitter_wf $splitter_l VSS] \
+    [row_call XMsplitter $nfet $splitter_wf $splitter_l $splitter_row_nf $strips [lrepeat $splitter_row_nf SPL]] \
+    [row_dummy XMsplitter_dr $nfet $splitter_wf $splitter_l VSS]]
+set row [matched_row n [expr {$ring_top - $margin}] 0.7 $calls [list 1 [expr {$splitter_row_nf / 2}] 0]]
+dict set row slots [slot_heights $row {SPL CTR_D}]
+dict set rows splitter $row
+set ring_top [expr {[dict get $row y1] - $margin}]
+
+# RCLAMP AND RSPL: UNIT SEGMENTS IN SERIES WITH A DUMMY AT EACH END
+# The units stand 0.21 um apart, the spacing of the kit's own resistor arrays. Both rows share
+# one band under the splitter row, Rclamp from the left edge of the mirror rows and Rspl after it.
+# They are drawn on y = 0 and then moved down, because a unit's height is known only once drawn.
+set band_left [expr {min([dict get $rows mirror x1], [dict get $rows cascode x1])}]
+set res_gap 1.0
+set rclamp_segments [expr {$rclamp_count + 2}]
+set rclamp_width [expr {$rclamp_segments * ($rclamp_w + 0.21) - 0.21}]
 set unit [list w $rclamp_w l $rclamp_unit nx 1 snake 0 guard 0 full_metal 1]
-set resistors [resistor_row XRclamp [lrepeat $segments $unit] 0 0 0.21]
-set res_x [dict get $resistors x]
-set height [expr {[dict get $resistors y2] - [dict get $resistors y1]}]
-set shift [snap_um [expr {[dict get $resistors y2] - $ring_top + $margin}]]
-for {set k 0} {$k < $segments} {incr k} {
-    select cell XRclamp$k
-    move s ${shift}um
+set rclamp [resistor_row XRclamp [lrepeat $rclamp_segments $unit] \
+    [expr {$band_left + $rclamp_width / 2.0}] 0 0.21]
+set rspl_segments [expr {$rspl_count + 2}]
+set rspl_width [expr {$rspl_segments * ($rspl_w + 0.21) - 0.21}]
+set unit [list w $rspl_w l [expr {double($rspl_l) / $rspl_count}] nx 1 snake 0 guard 0 full_metal 1]
+set rspl [resistor_row XRspl [lrepeat $rspl_segments $unit] \
+    [expr {$band_left + $rclamp_width + $res_gap + $rspl_width / 2.0}] 0 0.21]
+set band_y1 [expr {min([dict get $rclamp y1], [dict get $rspl y1])}]
+set band_y2 [expr {max([dict get $rclamp y2], [dict get $rspl y2])}]
+set shift [snap_um [expr {$band_y2 - $ring_top + $margin}]]
+foreach {prefix segments} [list XRclamp $rclamp_segments XRspl $rspl_segments] {
+    for {set k 0} {$k < $segments} {incr k} {
+        select cell $prefix$k
+        move s ${shift}um
+    }
 }
 select clear
-set res_y1 [expr {$ring_top - $margin - $height}]
-set res_y2 [expr {$ring_top - $margin}]
-set res_bottom [expr {$res_y1 + 1.07}]
-set res_top [expr {$res_y2 - 1.07}]
-set res_ring [list 0 [expr {$res_y1 - $margin}] 0 $ring_top]
+set res_x [dict get $rclamp x]
+set rspl_x [dict get $rspl x]
+# contact heads, 1.07 um inside either end of a unit
+set res_bottom [expr {[dict get $rclamp y1] - $shift + 1.07}]
+set res_top [expr {[dict get $rclamp y2] - $shift - 1.07}]
+set rspl_bottom [expr {[dict get $rspl y1] - $shift + 1.07}]
+set rspl_top [expr {[dict get $rspl y2] - $shift - 1.07}]
+set res_ring [list 0 [expr {$band_y1 - $shift - $margin}] 0 $ring_top]
 
 # TAP RINGS AND WELL
 set left 1e9
@@ -342,16 +409,16 @@ foreach name {mirror cascode pmisc} {
 }
 set n_left $left
 set n_right $right
-set left [expr {min([lindex $res_x 0] - $rclamp_w / 2.0, 1e9) - $margin}]
-set right [expr {[lindex $res_x end] + $rclamp_w / 2.0 + $margin}]
-foreach name {nmisc clamp bleed} {
+set left [expr {[lindex $res_x 0] - $rclamp_w / 2.0 - $margin}]
+set right [expr {[lindex $rspl_x end] + $rspl_w / 2.0 + $margin}]
+foreach name {nmisc clamp bleed splitter} {
     set left [expr {min($left, [dict get $rows $name x1] - $margin)}]
     set right [expr {max($right, [dict get $rows $name x2] + $margin)}]
 }
 set top [expr {[dict get $rows nmisc y2] + [dict get $rows nmisc top_margin]}]
-foreach name {nmisc clamp bleed} {
+foreach name {nmisc clamp bleed splitter} {
     set bottom [expr {[dict get $rows $name y1] - $margin}]
-    if {$name eq "bleed"} {set bottom [lindex $res_ring 3]}
+    if {$name eq "splitter"} {set bottom [lindex $res_ring 3]}
     dict set rows $name ring [list $left $bottom $right $top]
     set top $bottom
 }
@@ -359,13 +426,13 @@ set res_ring [list $left [lindex $res_ring 1] $right [lindex $res_ring 3]]
 set p_left $left
 set p_right $right
 foreach name {mirror cascode pmisc} {tap_ring n {*}[dict get $rows $name ring]}
-foreach name {nmisc clamp bleed} {tap_ring p {*}[dict get $rows $name ring]}
+foreach name {nmisc clamp bleed splitter} {tap_ring p {*}[dict get $rows $name ring]}
 tap_ring p {*}$res_ring
 rect nwell [expr {$n_left - 0.3}] [expr {[lindex [dict get $rows pmisc ring] 1] - 0.3}] \
     [expr {$n_right + 0.3}] [expr {[lindex [dict get $rows mirror ring] 3] + 0.3}]
 
 # STRIPS, GATES AND SUPPLY DROPS
-foreach {name supply} {mirror VDD cascode VDD pmisc VDD nmisc VSS clamp VSS bleed VSS} {
+foreach {name supply} {mirror VDD cascode VDD pmisc VDD nmisc VSS clamp VSS bleed VSS splitter VSS} {
     strip_vias $name $supply
     gate_vias $name
 }
@@ -382,6 +449,7 @@ set mirror [dict get $rows mirror]
 set cascode [dict get $rows cascode]
 set clamp [dict get $rows clamp]
 set bleed [dict get $rows bleed]
+set splitter [dict get $rows splitter]
 set upper {mirror cascode}
 set all {mirror cascode pmisc nmisc clamp bleed}
 foreach k [lsearch -all [lrepeat $cascode_groups x] x] {
@@ -415,21 +483,38 @@ draw_trunk VSS 13.5 {pmisc} [list [lindex [dict get $rows nmisc ring] 3] stack]
 set snf [draw_trunk SNF -30 {nmisc clamp bleed}]
 set snr [draw_trunk SNR 30 {nmisc clamp bleed}]
 
+# centring
+draw_trunk SPL_S [row_strip_x $cascode XMspl_pc 0] $upper
+draw_trunk CTR_SS [row_strip_x $cascode XMctr_srcc 0] $upper
+draw_trunk SPL [row_strip_x $cascode XMspl_pc 1] {cascode nmisc splitter}
+draw_trunk SPL [lindex $rspl_x 1] {splitter} [list $rspl_top stack]
+draw_trunk CTR_SD [row_strip_x $cascode XMctr_srcc 1] {cascode pmisc}
+draw_trunk CTR_D 63 {nmisc splitter}
+draw_trunk SNR 49 {pmisc nmisc}
+set sel_hi [draw_trunk SEL_HI 45 {pmisc nmisc}]
+draw_trunk SEL_HI_B 47 {pmisc nmisc}
+
 draw_tracks {clamp SNF SNR clamp FUSE_D REF_D bleed SNF SNR}
 
-# RCLAMP WIRING
-# Segment 1 takes REP_3 at its foot, the segments then zigzag, and the last one ends on VSS.
-for {set k 1} {$k < $rclamp_count} {incr k} {
-    set y [expr {$k % 2 ? $res_top : $res_bottom}]
-    rect m1 [expr {[lindex $res_x $k] - 0.9}] [expr {$y - 0.4}] [expr {[lindex $res_x [expr {$k + 1}]] + 0.9}] [expr {$y + 0.4}]
-}
-set last [lindex $res_x $rclamp_count]
-set end_y [expr {$rclamp_count % 2 ? $res_top : $res_bottom}]
-set dummy_right [lindex $res_x end]
-rect m1 [expr {$last - 0.9}] [expr {$end_y - 0.4}] [expr {$dummy_right + 0.9}] [expr {$end_y + 0.4}]
-foreach x [list [lindex $res_x 0] $dummy_right] side [list [lindex $res_ring 0] [lindex $res_ring 2]] {
-    foreach y [list $res_top $res_bottom] {
-        rect m1 $side [expr {$y - 0.4}] $x [expr {$y + 0.4}]
+# RESISTOR WIRING
+# Rclamp takes REP_3 at the foot of segment 1 and Rspl takes SPL at its head. The segments then
+# zigzag, and the last one ends on the right dummy.
+foreach {xs count w top bottom first} [list \
+        $res_x $rclamp_count $rclamp_w $res_top $res_bottom bottom \
+        $rspl_x $rspl_count $rspl_w $rspl_top $rspl_bottom top] {
+    set half [expr {$w / 2.0 - 0.1}]
+    set ends [list $top $bottom]
+    if {$first eq "top"} {set ends [list $bottom $top]}
+    for {set k 1} {$k <= $count} {incr k} {
+        set y [lindex $ends [expr {($k + 1) % 2}]]
+        set next [lindex $xs [expr {$k + 1}]]
+        rect m1 [expr {[lindex $xs $k] - $half}] [expr {$y - 0.4}] [expr {$next + $half}] [expr {$y + 0.4}]
+    }
+    # Dummy heads are strapped straight down and up to the ring, because a bar out to the ring's
+    # side would cross the other resistor row.
+    foreach x [list [lindex $xs 0] [lindex $xs end]] {
+        rect m1 [expr {$x - $half}] [lindex $res_ring 1] [expr {$x + $half}] $bottom
+        rect m1 [expr {$x - $half}] $top [expr {$x + $half}] [lindex $res_ring 3]
     }
 }
 
@@ -479,7 +564,7 @@ pin VSS m1 0 [lindex $res_ring 1]
 pin IBIAS m3 -12 [lindex $ibias 1]
 pin EN m3 -13.5 [lindex $en 1]
 pin ENB m3 -15 [lindex $enb 1]
-pin SEL_HI m2 [row_gate_x $bleed XMcentre_sw 0] [dict get $bleed pad_y]
+pin SEL_HI m3 45 [lindex $sel_hi 1]
 pin SNF m3 -30 [lindex $snf 0]
 pin SNR m3 30 [lindex $snr 0]
 pin VBP m3 0 [lindex $vbp 1]

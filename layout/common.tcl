@@ -224,6 +224,38 @@ proc abba {count} {
     return $order
 }
 
+# Sequence of count_a A among count_b B, the A spread evenly and mirrored about the middle, so
+# both have their centroid there. An odd count_a puts one A in the middle, which is exact only
+# when the total is odd.
+proc spread {count_a count_b} {
+    set total [expr {$count_a + $count_b}]
+    set order [lrepeat $total B]
+    for {set k 0} {$k < $count_a / 2} {incr k} {
+        set position [expr {int(floor(($k + 0.5) * $total / $count_a))}]
+        lset order $position A
+        lset order [expr {$total - 1 - $position}] A
+    }
+    if {$count_a % 2} {
+        lset order [expr {$total / 2}] A
+    }
+    return $order
+}
+
+# Strips of fingers with a common supply: {net count ...} in turn, each net between supply
+# strips. Only the last net may have an odd count, because it ends the diffusion.
+proc supply_strips {supply groups} {
+    set strips [list $supply]
+    foreach {net count} $groups {
+        if {[lindex $strips end] ne $supply} {
+            error "supply_strips: only the last net may have an odd count"
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lappend strips [expr {$k % 2 ? $supply : $net}]
+        }
+    }
+    return $strips
+}
+
 # RESISTOR ROWS
 
 # Row of poly resistor units, one generator call each, spaced by the given gap and centred on
