@@ -269,25 +269,71 @@ Layout
 The core is drawn by Magic scripts, one a block, from the kit's device generators. Matched devices share
 rows in ABBA order with a dummy at each end, the latch's input pair is a cross-quad, and the poly
 taps are unit segments placed symmetrically about the array centre. Each drawn block passes DRC (KLayout and Magic, 0 errors) and LVS in its
-own configuration (CI run of commit 942a892).
+own configuration.
+
+bias_mirror is drawn with the margin-high centring, and the old centring unit and its switch are
+removed. The splitter diode and the centring sink share one row of 16 and 54 fingers (w=5 l=1),
+interleaved about a common centre with a dummy at each end. The splitter and centring sources are
+more fingers of the mirror and cascode rows, and Rspl is 44 segments of 20 um beside Rclamp. On
+commit d2395ff, ``signoff run signoff/bias_mirror.toml`` passes with 0 DRC errors in KLayout and
+Magic and an LVS match of 46 devices and 10 ports. The extracted i_snf at tt is 108.6 uA, as
+before the change.
+
+We ran ``signoff sim signoff/efuse_read.toml trip_high`` on the extracted core of that commit,
+40 samples with mismatch at each corner and temperature. The schematic figures without mismatch
+are 4017.9 Ohm at tt and 4395.2 Ohm at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin-high trip, median (Ohm)
+     - Range (Ohm)
+     - Sigma (Ohm)
+   * - tt
+     - 3930
+     - 3727 to 4797
+     - 253
+   * - tt at 125 C
+     - 3991
+     - 3813 to 4235
+     - 87
+   * - ss_cold
+     - 4367
+     - 4096 to 5417
+     - 321
+   * - ss_cold at 125 C
+     - 4438
+     - 4231 to 4719
+     - 99
+
+At ss_cold (-40 C), 4 of the 40 samples trip above the 5000 Ohm limit, so the trip_margin_high
+row is missed there. We have not yet run the schematic with mismatch at that corner, so it is open
+whether the tail comes from the design or from the layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Area (um2)
+     - Run
    * - bias_mirror
-     - 15483
+     - 17548
+     - ``signoff run signoff/bias_mirror.toml``, commit d2395ff
    * - ref_select
      - 4669
+     - CI run of commit 942a892
    * - preamp
      - 1745
+     - CI run of commit 942a892
    * - sense_latch
      - 325
+     - CI run of commit 942a892
 
 .. figure:: layout/bias_mirror.png
 
-   bias_mirror: the cascode mirror, the clamps, the bleeds and the clamp-gate capacitor.
+   bias_mirror: the cascode mirror, the clamps, the bleeds, the splitter row, Rclamp and Rspl,
+   and the clamp-gate capacitor.
 
 .. figure:: layout/ref_select.png
 
