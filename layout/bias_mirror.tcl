@@ -120,6 +120,8 @@ proc slot_heights {row nets} {
 }
 
 # SIZES
+set tracker_nf 8        ;# splitter copy out of the replica, fingers of w=5 l=1
+set rclamp_count 42     ;# Rclamp tap units
 set mirror_l [env_or MIRROR_L 1]
 set clamp_w [env_or CLAMP_W 96]
 set clamp_l [env_or CLAMP_L 0.35]
@@ -138,6 +140,7 @@ set size [dict create \
     cas_n      [list w 8 l 2 nf 1] \
     splitter   [list w 80 l 1 nf 16] \
     sink       [list w 270 l 1 nf 54] \
+    tracker    [list w [expr {5 * $tracker_nf}] l 1 nf $tracker_nf] \
     ctr_sw     [list w 8 l 0.15 nf 2] \
     sel_n      [list w 0.5 l 0.15 nf 1] \
     sel_p      [list w 1.5 l 0.25 nf 1] \
@@ -148,9 +151,7 @@ set size [dict create \
 finger_sizes $size
 
 set rclamp_w 2
-set rclamp_l 645.28     ;# 32 units
 set rclamp_unit 20.165  ;# unit length of the reference taps
-set rclamp_count [expr {int(round($rclamp_l / $rclamp_unit))}]
 set rspl_w 1
 set rspl_l 880          ;# about 44 kOhm
 set rspl_count 44       ;# 20 um units
@@ -340,14 +341,27 @@ dict set row slots $slots
 dict set rows bleed $row
 set ring_top [expr {[dict get $row y1] - $margin}]
 
-# SPLITTER ROW: DIODE AND CENTRING SINK INTERLEAVED ON ONE FINGER
-# Each drain strip carries two fingers, so the pair is spread strip by strip.
-if {$splitter_wf != $sink_wf || $splitter_l != $sink_l || $splitter_nf % 2 || $sink_nf % 2} {
-    error "bias_mirror: splitter and sink must share one finger and have even finger counts"
+# SPLITTER ROW: DIODE, CENTRING SINK AND CLAMP TRACKER INTERLEAVED ON ONE FINGER
+# Each drain strip carries two fingers, so the devices are spread strip by strip: the diode and
+# the tracker together among the sink strips, then the tracker among the diode strips.
+foreach key {sink tracker} {
+    if {[set ${key}_wf] != $splitter_wf || [set ${key}_l] != $splitter_l} {
+        error "bias_mirror: $key must share the splitter's finger"
+    }
 }
+if {$splitter_nf % 2 || $sink_nf % 2 || $tracker_nf % 2} {
+    error "bias_mirror: splitter row devices need even finger counts"
+}
+set pairs [spread [expr {($splitter_nf + $tracker_nf) / 2}] [expr {$sink_nf / 2}]]
+set shared [spread [expr {$tracker_nf / 2}] [expr {$splitter_nf / 2}]]
 set strips [list VSS]
-foreach side [spread [expr {$splitter_nf / 2}] [expr {$sink_nf / 2}]] {
-    lappend strips [dict get {A SPL B CTR_D} $side] VSS
+foreach side $pairs {
+    if {$side eq "A"} {
+        set shared [lassign $shared side]
+        lappend strips [dict get {A VCLAMP B SPL} $side] VSS
+    } else {
+        lappend strips CTR_D VSS
+    }
 }
 set splitter_row_nf [expr {[llength $strips] - 1}]
 set calls [list \
@@ -355,7 +369,7 @@ set calls [list \
     [row_call XMsplitter $nfet $splitter_wf $splitter_l $splitter_row_nf $strips [lrepeat $splitter_row_nf SPL]] \
     [row_dummy XMsplitter_dr $nfet $splitter_wf $splitter_l VSS]]
 set row [matched_row n [expr {$ring_top - $margin}] 0.7 $calls [list 1 [expr {$splitter_row_nf / 2}] 0]]
-dict set row slots [slot_heights $row {SPL CTR_D}]
+dict set row slots [slot_heights $row {SPL CTR_D VCLAMP}]
 dict set rows splitter $row
 set ring_top [expr {[dict get $row y1] - $margin}]
 
@@ -470,7 +484,7 @@ set vbn_x [row_strip_x $bleed XMbleed 0]
 draw_trunk VBN $vbn_x {mirror nmisc bleed}
 set vclamp_x [row_strip_x $cascode XMclampbc 1]
 set vclamp [draw_trunk VCLAMP $vclamp_x {cascode nmisc clamp}]
-draw_trunk VCLAMP [row_strip_x $clamp XMreplica [expr {$replica_nf / 2 + 1}]] {clamp}
+draw_trunk VCLAMP [row_strip_x $clamp XMreplica [expr {$replica_nf / 2 + 1}]] {clamp splitter}
 draw_trunk REP_S [row_strip_x $clamp XMreplica 0] {clamp nmisc pmisc}
 draw_trunk REP_1 3.0 {nmisc pmisc}
 draw_trunk REP_2 4.5 {nmisc pmisc}
@@ -489,7 +503,9 @@ draw_trunk CTR_SS [row_strip_x $cascode XMctr_srcc 0] $upper
 draw_trunk SPL [row_strip_x $cascode XMspl_pc 1] {cascode nmisc splitter}
 draw_trunk SPL [lindex $rspl_x 1] {splitter} [list $rspl_top stack]
 draw_trunk CTR_SD [row_strip_x $cascode XMctr_srcc 1] {cascode pmisc}
-draw_trunk CTR_D 63 {nmisc splitter}
+# CTR_D is kept left of the Rspl tie (x = 40.5 at 42 units), because the tie moves right by
+# 2.21 um with every unit of Rclamp.
+draw_trunk CTR_D 36 {nmisc splitter}
 draw_trunk SNR 49 {pmisc nmisc}
 set sel_hi [draw_trunk SEL_HI 45 {pmisc nmisc}]
 draw_trunk SEL_HI_B 47 {pmisc nmisc}
