@@ -58,10 +58,10 @@ rtl:
 crossings: layout
 	$(PYTHON) crossings/run.py
 
-# MARGIN-HIGH TRIP, 40 SAMPLES, AT THE RES-LOW COLD CROSSINGS THAT NO LOCKED CORNER REACHES
-# (the res-high 125 C end is a row of signoff/efuse_read.toml); figures in build/margin_high_crossings/spec/table.md
+# MARGIN-HIGH TRIP, 40 SAMPLES, AT EVERY CROSSING OF THE CROSSINGS RECORD
+# (each row's at variants, 125 C among them, run at each crossing too); figures in build/margin_high_crossings/spec/table.md
 margin-high-crossings: layout
-	signoff sim crossings/efuse_read.toml trip_high --corner ss_res_low,fs_res_low --samples 40 -j $(JOBS) --out build/margin_high_crossings
+	signoff sim crossings/efuse_read.toml trip_high --corner ss_res_low,fs_res_low,ss_cold_high_vdd,ff_hot_low_vdd,ff_res_high,ss_res_high_hot --samples 40 -j $(JOBS) --out build/margin_high_crossings
 
 # NOISE OF THE PREAMP AND LATCH AND THE POLY REFERENCE'S THERMAL NOISE, AT EVERY CORNER
 # The noise decks select ngspice's default solver themselves, because .noise does not run under KLU.

@@ -57,20 +57,20 @@ XMctr_sw SNR SEL_HI CTR_D VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 * CLAMP GATE
 * VCLAMP = VGS of a replica at the clamp's density + the replica current x (a quarter-size copy of
 * the reference path's switches + Rclamp). The replica stack follows the margin-high reference path
-* through the res corner and the switch resistance. Its current is 25 uA less half the splitter
+* through the res corner and the switch resistance. Its current is 25 uA less most of the splitter
 * diode's current, about the share of that current which the reference tap loses at margin-high,
 * so the ceiling also follows the margin-high sense level through temperature and keeps one small
 * step above it, which holds the open fuse down.
 XMclampb CLB_S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 5 units, 25 uA
 XMclampbc VCLAMP VBPC CLB_S VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; cascode
-XMcl_trk VCLAMP SPL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.09 as=6.09 pd=48.45 ps=48.45 ; 8 fingers of the splitter diode's 16, half its current out of the replica
+XMcl_trk VCLAMP SPL VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=10.66 as=10.66 pd=84.79 ps=84.79 ; 14 fingers of the splitter diode's 16, about the share of its current that the reference tap loses
 XMreplica VCLAMP VCLAMP REP_S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 ; 1/8 of a clamp at 1/8 of its current
 XMrep_sn REP_S VDD REP_1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of a select TG
 XMrep_sp REP_S VSS REP_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a select TG
 XMrep_cn REP_1 VDD REP_2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of a column TG
 XMrep_cp REP_1 VSS REP_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a column TG
 XMrep_acc REP_2 VDD REP_3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of an access NMOS
-XRclamp REP_3 VSS sky130_fd_pr__res_generic_po w=2 l=846.93 ; 42 tap units, about 21 kOhm: the ceiling clears the margin-high sense level at every corner
+XRclamp REP_3 VSS sky130_fd_pr__res_generic_po w=2 l=1169.57 ; 58 tap units, about 29 kOhm, with the ceiling's step above the margin-high sense level about 50 mV at every corner
 * Cclamp is drawn as four 32 x 32 um units, because one MIM plate may not exceed 40 um a side.
 XCclamp_0 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF in all, holds VCLAMP against the wide clamps' gate kick at a column change
 XCclamp_1 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp

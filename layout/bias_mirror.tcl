@@ -120,8 +120,8 @@ proc slot_heights {row nets} {
 }
 
 # SIZES
-set tracker_nf 8        ;# splitter copy out of the replica, fingers of w=5 l=1
-set rclamp_count 42     ;# Rclamp tap units
+set tracker_nf 14       ;# splitter copy out of the replica, fingers of w=5 l=1
+set rclamp_count 58     ;# Rclamp tap units
 set mirror_l [env_or MIRROR_L 1]
 set clamp_w [env_or CLAMP_W 96]
 set clamp_l [env_or CLAMP_L 0.35]
