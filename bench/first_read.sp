@@ -1,4 +1,4 @@
-efuse_read first margin-high read after RDEN, fuse 3% under the settled trip, strobe t_EN = 4 us after RDEN
+efuse_read first margin-high read after RDEN, fuse 3% under the settled trip, strobe t_EN = 3 us after RDEN
 .include ../ip/read_control.spice
 .include ../ip/bias_mirror.spice
 .include ../ip/ref_select.spice
@@ -62,9 +62,9 @@ set num_threads=1
 let low = 1600
 let high = 10000
 let t_rden = 1e-08
-let t_strobe = t_rden + 4e-06
+let t_strobe = t_rden + 3e-06
 let read_end = t_strobe + 2e-08
-let wake_end = 6e-06
+let wake_end = 5e-06
 * loop vectors live in the const plot, so every tran keeps them
 let middle = 0
 let step = 0

@@ -72,9 +72,9 @@ Operating conditions
      - 27
      - 125
    * - Bias current out of IBIAS while RDEN is high (uA)
-     -
+     - 8
      - 10
-     -
+     - 12
    * - Intact fuse (Ohm)
      - 50
      -
@@ -89,7 +89,9 @@ Operating conditions
      -
 
 The bench drives every pin through 500 Ohm with 0.2 ns edges and loads DOUT with one
-sky130_fd_sc_hd inverter. Offsets are untrimmed.
+sky130_fd_sc_hd inverter. Offsets are untrimmed. The read currents and the clamp ceiling follow
+IBIAS. The trip, gain and first-read rows hold from 8 to 12 uA, and the fuse voltage does not at
+12 uA (What is unmet).
 
 Read timing
 -----------
@@ -104,7 +106,9 @@ Read timing
                                                        |<-t_CQ->|                 |<-t_CQ->|
    DOUT    XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX===== bit n ==========X== bit n+1
 
-The first rising CLK edge must come at least t_EN after RDEN rises. A and MARGIN change while
+The first rising CLK edge must come at least t_EN after RDEN rises. A margin-high read needs the
+longer t_EN, because the clamp gate charges its 8 pF through the replica stack and the
+margin-high reference sits close to the clamp ceiling until it has settled. A and MARGIN change while
 CLK is low and are stable t_AS before it rises. DOUT is valid t_CQ after the rising edge and is
 held through the low phase, until at least the least t_CQ after the next rising edge.
 
@@ -117,11 +121,16 @@ held through the low phase, until at least the least t_CQ after the next rising 
      - Max
      - Unit
      - Source
-   * - t_EN, RDEN rising to the first rising CLK edge
+   * - t_EN, RDEN rising to the first rising CLK edge, normal and margin-low reads
      - 1000
      -
      - ns
      - the wake_up row, 673 to 774 ns over the corners and greatest at ss_cold, budgeted at 1 us; CI run of commit 942a892
+   * - t_EN for a margin-high read
+     - 4000
+     -
+     - ns
+     - the wake_up_clamp_gate rows, VCLAMP settled in 2492 ns at ss_cold and 3226 ns at ss, res high, 1.62 V, 125 C (3794 ns there with 8 uA); signoff sim of first_read, extracted core, commit f522793
    * - t_AS, address and MARGIN stable before CLK rises
      - 10.4
      -
@@ -272,44 +281,17 @@ taps are unit segments placed symmetrically about the array centre. Each drawn b
 own configuration.
 
 bias_mirror is drawn with the margin-high centring, and the old centring unit and its switch are
-removed. The splitter diode and the centring sink share one row of 16 and 54 fingers (w=5 l=1),
-interleaved about a common centre with a dummy at each end. The splitter and centring sources are
-more fingers of the mirror and cascode rows, and Rspl is 44 segments of 20 um beside Rclamp. On
-commit d2395ff, ``signoff run signoff/bias_mirror.toml`` passes with 0 DRC errors in KLayout and
-Magic and an LVS match of 46 devices and 10 ports. The extracted i_snf at tt is 108.6 uA, as
-before the change.
+removed. The splitter diode, the centring sink and the ceiling's tracking copy share one row of 16,
+54 and 14 fingers (w=5 l=1), interleaved about a common centre with a dummy at each end. The
+splitter and centring sources are more fingers of the mirror and cascode rows, Rspl is 44 segments
+of 20 um beside Rclamp (58 tap units), and Cclamp is four MIM units of 22.6 um a side.
+``signoff run signoff/bias_mirror.toml`` on commit @@COMMIT@@ passes with 0 DRC errors in KLayout
+and Magic and an LVS match, and the extracted i_snf at tt is 108.6 uA, as before the change.
 
-We ran ``signoff sim signoff/efuse_read.toml trip_high`` on the extracted core of that commit,
-40 samples with mismatch at each corner and temperature. The schematic figures without mismatch
-are 4017.9 Ohm at tt and 4395.2 Ohm at ss_cold.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Margin-high trip, median (Ohm)
-     - Range (Ohm)
-     - Sigma (Ohm)
-   * - tt
-     - 3930
-     - 3727 to 4797
-     - 253
-   * - tt at 125 C
-     - 3991
-     - 3813 to 4235
-     - 87
-   * - ss_cold
-     - 4367
-     - 4096 to 5417
-     - 321
-   * - ss_cold at 125 C
-     - 4438
-     - 4231 to 4719
-     - 99
-
-At ss_cold (-40 C), 4 of the 40 samples trip above the 5000 Ohm limit, so the trip_margin_high
-row is missed there. We have not yet run the schematic with mismatch at that corner, so it is open
-whether the tail comes from the design or from the layout.
+A first drawing of the centring without the tracking ceiling (commit d2395ff) gave trips up to
+5417 Ohm over 40 samples at ss_cold on the extracted core. Those reads sat on the clamp ceiling
+(failure note on margin-high reads on the ceiling). The margin-high window note has the trips of
+the design at every corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +300,8 @@ whether the tail comes from the design or from the layout.
      - Area (um2)
      - Run
    * - bias_mirror
-     - 17548
-     - ``signoff run signoff/bias_mirror.toml``, commit d2395ff
+     - 20072
+     - ``signoff run signoff/bias_mirror.toml``, commit @@COMMIT@@
    * - ref_select
      - 4669
      - CI run of commit 942a892

@@ -1,6 +1,215 @@
 Margin-high window and the open-fuse ceiling
 ============================================
 
+The margin-high trip is about k times the 4 kOhm tap, where k is the ratio of the current in the
+reference tap to the current in the fuse. The tap with its switches runs from about 3.4 kOhm (res
+low, -40 C) to 4.9 kOhm (res high, 125 C), a spread wider than the goal window of 3.5 to 4.5 kOhm.
+At one temperature the res spread fits, so k must fall with temperature, from about 1.05 at -40 C
+to 0.9 at 125 C.
+
+Centring current
+----------------
+
+A splitter in bias_mirror shares 20 uA from the mirror between a wide NMOS diode in weak inversion
+(XMspl, 16 fingers of w=5 l=1) and a 44 kOhm resistor of the taps' poly (XRspl). The resistor takes
+VGS/R, which falls with temperature and rises at res low, and the diode takes the rest (I_M). At
+margin-high the reference side gets a fixed 25 uA source from the mirror and loses a 54-finger copy
+of the diode current, so the tap current is about 123 - 3.4 x I_M uA. That extra current is largest
+cold and at res low, where the tap is smallest.
+
+Clamp ceiling
+-------------
+
+Each clamp is an NMOS source follower with its gate on VCLAMP. Below the ceiling it sits in triode
+and the sense node follows I x R. At the ceiling (VCLAMP less the clamp's VGS at the mirror current)
+the mirror leaves saturation and the node stops rising, which moves a margin-high trip by hundreds
+of Ohm. An open fuse takes the node to VCLAMP less the clamp's VGS at the bleed current, a little
+above the ceiling. So the ceiling must clear the margin-high sense level at every corner while the
+open fuse stays under 0.6 V.
+
+VCLAMP is the VGS of a replica at the clamp's density plus the replica current times a quarter-size
+copy of the reference path's switches and Rclamp (58 tap units, about 29 kOhm). The replica current
+is 25 uA less a 14-finger copy of the splitter diode, about the same share of I_M that the reference
+tap loses at margin-high. The ceiling therefore follows the margin-high sense level through
+temperature as well as through the res corner. At 1.62 V the open fuse sits 48 to 138 mV above the
+margin-high sense level at every corner and crossing, least at ss, res high, 125 C (clamp operating
+point, schematic). Cclamp is 4 pF, four MIM units of 22.6 um a side, because with the longer Rclamp
+8 pF let VCLAMP settle too late for the 1 us t_EN of normal reads at ss_cold (failure note on
+first-read settling).
+
+With a ceiling that did not follow the centring (the splitter alone, attempt 3 below), the
+margin-high reads at -40 C sat on the ceiling. There the trip moved up by 82 to 156 Ohm against a
+run with the ceiling lifted out of the way (fs_res_low 3882 against 3727 Ohm, tt 4038 against
+3956 Ohm), and mismatch of VCLAMP became mismatch of the trip: 40 samples at ss_cold spread from
+4178 to 5006 Ohm (sigma 173 Ohm) against 4178 to 4600 Ohm (sigma 88 Ohm) with the ceiling lifted.
+With the tracking ceiling the same samples span 4182 to 4596 Ohm (sigma 87 Ohm). All of these are
+signoff sim runs of trip_high on the schematic.
+
+Bias range
+----------
+
+The read currents and the ceiling follow IBIAS, and the ratio k is set by mirror copies, so the
+normal and margin-low trips move by less than 0.5% from 8 to 12 uA. The centring term VGS/R does
+not scale with IBIAS, so the margin-high trip falls by about 6% from 10 to 12 uA and rises by about
+7% at 8 uA. The open fuse rises with IBIAS, because the margin-high sense level of a fuse at the
+trip does: at ss, res high, 1.98 V and 125 C it is 0.551 V with 12 uA (clamp operating point,
+schematic). An open fuse must sit above that level by the clamp's VGS swing from the mirror current
+to the bleed current and by the ceiling's step, so at 12 uA the fuse voltage exceeds 0.6 V. The
+12 uA fuse-voltage row is listed in signoff/pending with the attempts below.
+
+Figures
+-------
+
+The trips without mismatch come from ``signoff sim crossings/efuse_read.toml trip_high_plain``
+at every corner with ``--at ibias=8u,10u,12u``. The samples at the crossings come from ``make
+margin-high-crossings`` and those at the locked corners from the CI run of the trip_margin_high
+row. The sigma distances take the mean of the 40 samples. Every figure is on the extracted core of
+the design.
+
+.. list-table:: Margin-high trip (Ohm), extracted core
+   :header-rows: 1
+
+   * - Corner
+     - 8 uA
+     - 10 uA
+     - 12 uA
+     - 40 samples, 10 uA
+     - Sigma to 3 and to 5 kOhm
+   * - tt (tt, 1.8 V, 27 C)
+     - 4260
+     - 3952
+     - 3718
+     - @@CI_tt@@
+     - @@CID_tt@@
+   * - ss_cold (ss, res high, 1.62 V, -40 C)
+     - 4740
+     - 4375
+     - 4079
+     - @@CI_ss_cold@@
+     - @@CID_ss_cold@@
+   * - ff_hot (ff, res low, 1.98 V, 125 C)
+     - 3837
+     - 3591
+     - 3403
+     - @@CI_ff_hot@@
+     - @@CID_ff_hot@@
+   * - sf_hot (sf, 1.62 V, 125 C)
+     - 4166
+     - 3911
+     - 3686
+     - @@CI_sf_hot@@
+     - @@CID_sf_hot@@
+   * - fs_cold (fs, 1.62 V, -40 C)
+     - 4379
+     - 4042
+     - 3780
+     - @@CI_fs_cold@@
+     - @@CID_fs_cold@@
+   * - ss_cold_high_vdd (ss, res high, 1.98 V, -40 C)
+     - 4727
+     - 4375
+     - 4112
+     - 4190 to 4608, sigma 84
+     - 16.3 and 7.6
+   * - ff_hot_low_vdd (ff, res low, 1.62 V, 125 C)
+     - 3846
+     - 3595
+     - 3398
+     - 3481 to 3727, sigma 55
+     - 10.5 and 25.9
+   * - ff_res_high (ff, res high, 1.62 V, 125 C)
+     - 4621
+     - 4326
+     - 4092
+     - 4174 to 4490, sigma 72
+     - 18.1 and 9.7
+   * - ss_res_low (ss, res low, 1.62 V, -40 C)
+     - 3952
+     - 3682
+     - 3452
+     - 3563 to 3866, sigma 63
+     - 10.6 and 21.0
+   * - fs_res_low (fs, res low, 1.62 V, -40 C)
+     - 3993
+     - 3718
+     - 3481
+     - 3591 to 3915, sigma 67
+     - 10.6 and 19.1
+   * - ss_res_high_hot (ss, res high, 1.62 V, 125 C)
+     - 4748
+     - 4444
+     - 4227
+     - 4268 to 4613, sigma 79
+     - 17.9 and 7.4
+
+Without mismatch the trip spans 3591 to 4444 Ohm at 10 uA, inside the goal window, 3399 Ohm (ff,
+res low, 1.62 V, 125 C) at 12 uA and 4748 Ohm (ss, res high, 1.62 V, 125 C) at 8 uA.
+
+Attempts
+--------
+
+The first two attempts are the earlier design with one fixed ratio, recorded in the sections
+further down. All figures are from signoff sim on the schematic without mismatch at 10 uA unless
+marked; the variants were edits of ip/bias_mirror.spice in a scratch work tree that were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Margin-high trip, 10 uA
+     - Open fuse, ss, res high, 1.98 V, 125 C
+   * - 1. Fixed ratio 0.86 (commit cc60e29)
+     - 2910 Ohm at ss_res_low and 2857 Ohm at fs_res_low (extracted), 4596 Ohm with mismatch at
+       ss, res high, 125 C
+     - 0.477, 0.584 and 0.692 V at 8, 10 and 12 uA (fuse_voltage bench)
+   * - 2. Splitter with 9, 7 and 6 source units against sinks of 380 and 300 fingers
+     - over-corrected: about 4.8 kOhm cold and 4.0 kOhm hot with 9 units; 3550 to 4379 Ohm with 5
+       units and a 280-finger sink
+     - not run
+   * - 3. Splitter, 5 source units, 54-finger sink, ceiling unchanged (commit cf48165)
+     - 3599 to 4444 Ohm over every corner and crossing, inside the goal, but with the cold reads on
+       the ceiling (above)
+     - 0.473, 0.579 and 0.685 V at 8, 10 and 12 uA (clamp operating point)
+   * - 4. Tracking ceiling, 8-finger copy, Rclamp 42 units (commit 0064c52)
+     - 3587 to 4444 Ohm, no read on the ceiling without mismatch; 40 samples at ss_cold 4178 to
+       5006 Ohm, one sample over 5 kOhm
+     - 0.477, 0.558 and 0.636 V at 8, 10 and 12 uA (fuse_voltage bench); 0.540 to 0.578 V over
+       40 samples at 10 uA
+   * - 5. Tracking ceiling, 14-finger copy, Rclamp 58 units (the design)
+     - 3591 to 4444 Ohm extracted, none on the ceiling; 40 samples at every crossing 3481 to 4613 Ohm (table above)
+     - @@ATT5FUSE@@
+
+Other points of the same search, clamp operating point at ss, res high, 1.98 V, 125 C: a 9-finger
+copy with 38 units put the ceiling under the margin-high level at 125 C (0.443 V against 0.482 V);
+a 16-finger copy with 65 units gave 0.572 V at 12 uA but clipped the 12 uA reference by 20 mV
+(0.531 V against 0.551 V) and raised the open fuse at ss, res high, 1.98 V, -40 C to 0.592 V; and
+the 14-finger copy with its clamp bias source stripped of the cascode raised the open fuse by 26 to
+46 mV at every corner, because the cascode limits that source's current even where it has room, and
+it left 25 mV between 1.62 and 1.98 V at 125 C.
+
+What is left
+------------
+
+- The open fuse at 12 uA is over 0.6 V at ss, res high, 1.98 V at both temperatures (pending). It
+  needs read currents that do not grow with IBIAS, or a smaller margin-high read current with the
+  gain and offset rows at the lower sense level run again.
+- The ceiling still depends on the supply by 20 to 25 mV between 1.62 and 1.98 V, because the clamp
+  bias source and its cascode have only about 0.34 V at 1.62 V and 125 C. So the step that keeps
+  the 1.62 V reads off the ceiling with mismatch puts the open fuse at 1.98 V close to 0.6 V, and
+  VCLAMP's own sigma of 13 to 14 mV (the mirror's 2-unit input device against the 5-unit clamp bias
+  source, now times a 29 kOhm Rclamp) spreads it further.
+  At ss, res high, 1.98 V, -40 C the open fuse is 0.585 V without mismatch, and its 40 samples
+  reach the 0.6 V limit (pending). Rclamp at 57, 58 and 59 tap units with the 14-finger copy moved
+  that crossing's static open fuse from 0.567 to 0.585 V, while 57 units left a tail of trips up to
+  4896 Ohm at ss, res high, 1.62 V, 125 C on the schematic (sigma 130 Ohm against 74 Ohm with the
+  ceiling lifted).
+- The goal of the plan's Stage 4 (3.5 to 4.5 kOhm without mismatch) holds at 10 uA at every
+  corner and crossing. At 8 uA the trip reaches 4748 Ohm and at 12 uA it falls to 3399 Ohm without
+  mismatch, inside the specification's 3 to 5 kOhm.
+
+Earlier design: one fixed ratio
+-------------------------------
+
 The margin-high trip and the open-fuse voltage share one clamp ceiling. Each clamp is an NMOS
 source follower whose gate is VCLAMP. Below the ceiling the clamp sits in triode, its mirror stays
 saturated, and the sense node follows I x R exactly. At the ceiling (VCLAMP less the clamp's VGS at

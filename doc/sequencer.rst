@@ -38,17 +38,20 @@ Read cycle
 The counts are parameters of the module. The margins below are against the figures of the
 extracted core in the CI run of commit d169b6b.
 
-======== ========= ====== ==================================================================
-Count    Default   Time   Margin
-======== ========= ====== ==================================================================
-T_EN     100       1 us   rden and address 0 come up together, and the first strobe rises
-                          T_EN + T_AS = 104 cycles (1.04 us) later, 266 ns above the 774 ns
-                          wake-up at ss_cold and 40 ns above the 1 us t_EN budget
-T_AS     4         40 ns  address to rising strobe, against an access time of at most
-                          13.2 ns; every 10 MHz deck reads with 35 ns
-T_CQ     2         20 ns  rising strobe to the dout sample, against a latch t_CQ of at most
-                          3.8 ns
-======== ========= ====== ==================================================================
+========= ========= ====== ==================================================================
+Count     Default   Time   Margin
+========= ========= ====== ==================================================================
+T_EN      100       1 us   rden and address 0 come up together, and the first strobe rises
+                           T_EN + T_AS = 104 cycles (1.04 us) later, 266 ns above the 774 ns
+                           wake-up at ss_cold and 40 ns above the 1 us t_EN budget
+T_EN_HIGH 300       3 us   the same before a margin-high scan, whose first strobe rises
+                           3.04 us after rden, against the 3 us margin-high t_EN (clamp gate
+                           settled in at most 2180 ns, first_read bench, extracted core)
+T_AS      4         40 ns  address to rising strobe, against an access time of at most
+                           13.2 ns; every 10 MHz deck reads with 35 ns
+T_CQ      2         20 ns  rising strobe to the dout sample, against a latch t_CQ of at most
+                           3.8 ns
+========= ========= ====== ==================================================================
 
 Each read places the address with strobe low, raises strobe T_AS cycles later, and samples dout
 T_CQ cycles after that. The edge that samples dout also drops strobe and places the next address,

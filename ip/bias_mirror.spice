@@ -71,11 +71,11 @@ XMrep_cn REP_1 VDD REP_2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 XMrep_cp REP_1 VSS REP_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of a column TG
 XMrep_acc REP_2 VDD REP_3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter of an access NMOS
 XRclamp REP_3 VSS sky130_fd_pr__res_generic_po w=2 l=1169.57 ; 58 tap units, about 29 kOhm, with the ceiling's step above the margin-high sense level about 50 mV at every corner
-* Cclamp is drawn as four 32 x 32 um units, because one MIM plate may not exceed 40 um a side.
-XCclamp_0 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 8 pF in all, holds VCLAMP against the wide clamps' gate kick at a column change
-XCclamp_1 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp
-XCclamp_2 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp
-XCclamp_3 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; a quarter of Cclamp
+* Cclamp is drawn as four 22.6 x 22.6 um MIM units, a common-centroid square.
+XCclamp_0 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 ; 4 pF in all: a column-change kick of about 10 mV, and VCLAMP up well inside the normal t_EN
+XCclamp_1 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 ; a quarter of Cclamp
+XCclamp_2 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 ; a quarter of Cclamp
+XCclamp_3 VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 ; a quarter of Cclamp
 
 * STANDBY
 XMoff_vbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror off

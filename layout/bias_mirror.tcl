@@ -155,8 +155,8 @@ set rclamp_unit 20.165  ;# unit length of the reference taps
 set rspl_w 1
 set rspl_l 880          ;# about 44 kOhm
 set rspl_count 44       ;# 20 um units
-set cclamp_w 64
-set cclamp_l 64
+set cclamp_w 45.2
+set cclamp_l 45.2
 set cclamp_split 2      ;# units a side
 set cascode_groups 4    ;# each cascode in this many diffusions
 set clamp_group 4       ;# clamp fingers a diffusion

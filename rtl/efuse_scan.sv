@@ -2,6 +2,7 @@
 `timescale 1ns/1ps
 module efuse_scan #(
   parameter int T_EN = 100,  // cycles from rden rising to the first read
+  parameter int T_EN_HIGH = 300,  // the same before a margin-high scan, for the clamp gate to settle
   parameter int T_AS = 4,    // cycles from address to strobe rising
   parameter int T_CQ = 2     // cycles from strobe rising to the dout sample
 ) (
@@ -21,7 +22,9 @@ module efuse_scan #(
   output logic [5:0]  fail_address
 );
 
-  localparam int LONGEST = (T_EN > T_AS) ? ((T_EN > T_CQ) ? T_EN : T_CQ) : ((T_AS > T_CQ) ? T_AS : T_CQ);
+  localparam int WAKE_LONGEST = (T_EN_HIGH > T_EN) ? T_EN_HIGH : T_EN;
+  localparam int LONGEST = (WAKE_LONGEST > T_AS) ? ((WAKE_LONGEST > T_CQ) ? WAKE_LONGEST : T_CQ) : ((T_AS > T_CQ) ? T_AS : T_CQ);
+  localparam logic [1:0] MARGIN_HIGH = 2'b10;
   localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
 
   localparam logic [1:0] IDLE   = 2'd0;
@@ -56,7 +59,7 @@ module efuse_scan #(
         IDLE: begin
           if (start) begin
             state        <= WAKE;
-            count        <= COUNT_WIDTH'(T_EN - 1);
+            count        <= (margin == MARGIN_HIGH) ? COUNT_WIDTH'(T_EN_HIGH - 1) : COUNT_WIDTH'(T_EN - 1);
             rden         <= 1'b1;
             address      <= '0;
             margin_out   <= margin;

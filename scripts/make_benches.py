@@ -816,7 +816,7 @@ SCAN_LOW_BIT = 5
 SCAN_HIGH_BIT = 12
 SCAN_CLOCK = 10e-9              # sequencer clock, 100 MHz
 SCAN_RESET = 50e-9
-SCAN_CYCLES = 4 * (100 + 64 * 6 + 20)     # four scans of T_EN, 64 reads of six cycles and the handshakes
+SCAN_CYCLES = 2 * (100 + 64 * 6 + 20) + 2 * (300 + 64 * 6 + 20)  # two margin-low and two margin-high scans
 SCAN_OUTPUTS = (["rden", "strobe"] + [f"a{bit}" for bit in range(5, -1, -1)] + ["margin1", "margin0"]
                 + [f"check{k}" for k in range(3, -1, -1)] + ["finished"]
                 + [f"low{bit}" for bit in range(5, -1, -1)] + [f"high{bit}" for bit in range(5, -1, -1)])

@@ -81,11 +81,28 @@ Two earlier forms were worse. A copy at four times the current kicked VBPC at th
 hard enough to move SNR for 0.2 us. A timer discharged by a long device on VBN moved the bleeds and
 both sense nodes by about 1.5 mV when that device left saturation at the bottom of its ramp.
 
+Fix
+---
+
+Margin-high reads get their own t_EN of 3 us in the datasheet, and the first_read bench strobes
+exactly then. Normal and margin-low reads keep 1 us, because their sense levels sit well under the
+ceiling long before VCLAMP has settled.
+
+The later change that made the ceiling follow the centring (margin-high window note) lengthened
+Rclamp from 32 to 58 tap units and took part of the clamp bias current into the tracking copy, so
+VCLAMP charged more slowly. With 8 pF the normal reference at ss_cold was then still moving 100 ns
+before the first strobe at 1 us, and the access bench stopped without a wake-up figure at 10 uA
+and at 8 uA (``signoff sim signoff/efuse_read.toml access --corner ss_cold``, extracted core). Cclamp
+is now 4 pF, four units of 22.6 um a side. That gave wake-up figures of 643 ns at 10 uA and 735 ns
+at 8 uA on the schematic, and the open fuse rose by 3 to 5 mV from the larger column-change kick.
+
+With 4 pF on the extracted core (``signoff sim signoff/efuse_read.toml first_read --corner
+ss_cold``), VCLAMP settles into its band in 1464 ns at ss_cold, 1894 ns at 125 C and 2180 ns at
+125 C with 8 uA, and SNR in 1022, 1390 and 1444 ns. Every first read at the strobe reads the fuse
+3% under the trip as intact.
+
 What is left
 ------------
 
-- The link of the start-up copy must close only after the VBP overshoot has passed, while the
-  copy's source starts with EN, so that no charge is moved into VBP. That needs a second threshold
-  or a second timer.
-- At -40 C the margin-high reads sit at the clamp ceiling. That is a design question of its own,
-  which the settling band only makes visible.
+- A start-up copy that closes only after the VBP overshoot has passed could bring the margin-high
+  t_EN back towards 1 us. It needs a second threshold or a second timer.

@@ -7,8 +7,11 @@ for the production tester moves the reference to 500 Ohm (margin-low) or 4 kOhm 
 
 Two matched branches each force about 100 uA at the trip, one through the selected fuse and one
 through the selected reference tap, with the same stack of series devices in both. At margin-high
-the reference side takes 2.5 more bleed units, which centres that trip at about 0.86 of the
-4 kOhm tap in its 3 to 5 kOhm window. A PMOS-input preamplifier with cross-coupled diode loads
+the reference tap gets a centring current that falls with temperature and with the poly corner,
+from a splitter that shares 20 uA between a weak-inversion diode and a poly resistor, so the
+margin-high trip stays near the middle of its 3 to 5 kOhm window while the 4 kOhm tap spreads by
+about 44% over the res corners and the temperature range. The clamp ceiling follows the same
+centring. IBIAS may be anywhere from 8 to 12 uA. A PMOS-input preamplifier with cross-coupled diode loads
 amplifies the difference of the two sense nodes and an NMOS-input StrongARM latch decides on the
 rising edge of CLK. The core (bias_mirror, ref_select, preamp and sense_latch) is drawn in Magic
 from the kit's device generators by one script a block in layout/ (bias_mirror.tcl, ref_select.tcl,
@@ -115,9 +118,7 @@ at tt.
 | preamp: gain_low (block) | at least 3 V/V | 6.0347 V/V (ff_hot); 6.0347 to 10.229 | 6.0267 V/V (ff_hot) | met |
 | sense_latch: t_cq (block) | at most 25 ns | 3.8 ns (ss_cold); 3.25 to 3.8 | 2.65 ns (ss_cold) | met |
 
-The margin-high trip at ss, res low, 1.62 V, -40 C, a crossing that no locked corner reaches, is
-2910 Ohm without mismatch, under its 3 kOhm limit; it is listed in signoff/pending, with the reason
-in the margin-high window note.
+@@README_UNMET@@
 
 The drawn blocks in the same CI run:
 
