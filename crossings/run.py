@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/efuse_read.toml"
 CORNERS = ["ss_cold_high_vdd", "ff_hot_low_vdd", "ff_res_high", "ss_res_low", "fs_res_low", "ss_res_high_hot"]
-BENCHES = ["trip_normal", "trip_low", "trip_high_plain", "fuse_voltage", "preamp_gain", "column_bbm",
+BENCHES = ["trip_normal", "trip_low_plain", "trip_high_plain", "fuse_voltage", "preamp_gain", "column_bbm",
            "ref_select_alone", "sense_latch_alone", "bias_mirror_alone", "access"]
 OUT = ROOT / "build" / "crossings"
 FIGURES = re.compile(r"^\S+ \S+: (.*)$")

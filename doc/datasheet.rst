@@ -14,8 +14,9 @@ Unless it says otherwise, every figure here comes from the read path with its co
 ref_select, preamp, sense_latch) drawn in Magic and simulated from its extraction, and with the
 other blocks (read_control, row_driver, column_mux, fuse_array) from their schematics. Each figure
 names the run that made it. "CI run" means ``bash .ci/run`` in a fresh clone with an empty HOME.
-The read path's figures of the CI run of commit 942a892 equal those of the CI run of commit
-d169b6b, since when the core, its layout and its benches have not changed.
+The table of rows comes from the CI run of commit 8c05116, the design with the margin-high
+centring. Figures that name the CI run of commit 942a892 predate that change and were not taken
+again; the read timing below is among them.
 
 Pins
 ----
@@ -125,7 +126,7 @@ held through the low phase, until at least the least t_CQ after the next rising 
      - 1000
      -
      - ns
-     - the wake_up row, 673 to 774 ns over the corners and greatest at ss_cold, budgeted at 1 us; CI run of commit 942a892
+     - the wake_up row, 634 to 712 ns over the corners, 795 ns at ss_cold with 8 uA, budgeted at 1 us; CI run of commit 8c05116
    * - t_EN for a margin-high read
      - 4000
      -
@@ -156,8 +157,10 @@ The access time is the least address-to-valid-DOUT time over the clock placement
 and t_CQ are those of that placement. The t_AS and t_CQ limits come from different corners of the
 same run, the 10.4 ns setup from ss_cold and the 7.5 ns clock-to-DOUT from another corner, so their
 sum of 17.9 ns is longer than any corner's access time. Every 10 MHz bench changes the address
-35 ns before the rising edge and reads every setting correctly. At the crossings the access time
-reaches 15.6 ns (ss, res high, 1.62 V, 125 C) and t_EN 774 ns (crossings record).
+35 ns before the rising edge and reads every setting correctly. With 8 uA out of IBIAS at ss_cold
+the access time is 16.2 ns and the wake-up 795 ns (``signoff sim`` of access, extracted core of
+the design of commit 8c05116; the rows access_time_low_bias and wake_up_low_bias). The access bench
+was not run again at the crossings for this design.
 
 Characteristics
 ---------------
@@ -212,23 +215,43 @@ Fuse voltage
 
 An open fuse sits at the clamp ceiling, the highest voltage a fuse sees during a read. The
 fuse_voltage bench reads open (1 GOhm), 1 MOhm, 100 kOhm and 10 kOhm fuses at all three settings,
-with RDEN rising, a row change and intact-to-open and open-to-intact column changes. The largest
-voltage is 0.509 V at sf_hot over the five corners, and 0.572 V at ss, res high, 1.62 V, 125 C,
-0.584 V there at 1.98 V, and 0.496 V at ss, res high, 1.98 V, -40 C (project rows, CI run of
-commit 942a892). The limit is 0.6 V.
+with RDEN rising, a row change and intact-to-open and open-to-intact column changes. The limit is
+0.6 V. Figures from the CI run of commit 8c05116:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Largest fuse voltage
+   * - Five corners, 10 uA
+     - 0.488 to 0.558 V, greatest at ss_cold
+   * - ss, res high, 1.62 V, 125 C
+     - 0.545 V
+   * - ss, res high, 1.98 V, 125 C, 40 samples
+     - 0.527 to 0.578 V
+   * - ss, res high, 1.98 V, -40 C
+     - 0.585 V; 0.550 to 0.605 V over 40 samples (unmet)
+   * - ss, res high, 1.98 V, 8 uA
+     - 0.507 V at 125 C, 0.544 V at -40 C
+   * - ss, res high, 1.98 V, 12 uA
+     - 0.609 V at 125 C, 0.623 V at -40 C (unmet)
+
+The ceiling follows the margin-high sense level, so the open fuse is highest where that level is,
+at res high and 1.98 V. It rises with IBIAS, and at 12 uA it is over the limit (What is unmet).
 
 Crossings
 ---------
 
 Each block's shortest bench was also run once at the crossings of the supply, temperature and
-poly ranges that the five corners do not reach (``make crossings``, work tree of commit 35f6893,
-no mismatch, extracted core). Every figure is within its limit except two:
+poly ranges that the five corners do not reach (``make crossings``, work tree of commit 8c05116,
+no mismatch, extracted core). The margin-high trip spans 3595 to 4444 Ohm there, and its 40
+samples at every crossing 3481 to 4613 Ohm (``make margin-high-crossings``). Every figure is within
+its limit except two:
 
-- the margin-high trip at ss, res low, 1.62 V, -40 C is 2910 Ohm, under its 3 kOhm limit. The
-  4 kOhm tap spans about 3.40 to 4.9 kOhm between this crossing and the res-high 125 C one, and
-  one fixed reference-current ratio places both ends.
+- the open fuse at ss, res high, 1.98 V, -40 C is 0.585 V without mismatch and reaches the 0.6 V
+  limit over 40 samples (What is unmet).
 - ref_select's own block row (its 2 kOhm tap alone, 1700 to 2600 Ohm) reads 2623 and 2701 Ohm at
-  the res-high 125 C crossings. The read path's normal trip there is 2508 and 2562 Ohm, inside its
+  the res-high 125 C crossings. The read path's normal trip there is 2517 and 2558 Ohm, inside its
   1 to 4 kOhm.
 
 The crossings record has every figure.
@@ -239,12 +262,14 @@ Curves
 .. figure:: plots/trip_temperature.png
 
    Read trip against temperature at the three settings, tt, no mismatch (``make plots``, commit
-   682c4c9, extracted core). The trip follows the poly's +0.09%/K.
+   682c4c9, extracted core). The trip follows the poly's +0.09%/K. The plot predates the
+   margin-high centring and was not made again for this design, whose margin-high trip falls
+   less with temperature (margin-high window note).
 
 .. figure:: plots/trip_spread.png
 
-   The margin trips over 40 mismatch samples at fs_cold, where margin-high is lowest
-   (``make plots``, commit 682c4c9, extracted core; the samples equal those of the CI run).
+   The margin trips over 40 mismatch samples at fs_cold (``make plots``, commit 682c4c9, extracted
+   core). The plot predates the margin-high centring and was not made again for this design.
 
 .. figure:: plots/access_time.png
 
@@ -285,7 +310,7 @@ removed. The splitter diode, the centring sink and the ceiling's tracking copy s
 54 and 14 fingers (w=5 l=1), interleaved about a common centre with a dummy at each end. The
 splitter and centring sources are more fingers of the mirror and cascode rows, Rspl is 44 segments
 of 20 um beside Rclamp (58 tap units), and Cclamp is four MIM units of 22.6 um a side.
-``signoff run signoff/bias_mirror.toml`` on commit @@COMMIT@@ passes with 0 DRC errors in KLayout
+``signoff run signoff/bias_mirror.toml`` in the CI run of commit 8c05116 passes with 0 DRC errors in KLayout
 and Magic and an LVS match, and the extracted i_snf at tt is 108.6 uA, as before the change.
 
 A first drawing of the centring without the tracking ceiling (commit d2395ff) gave trips up to
@@ -301,7 +326,7 @@ the design at every corner and crossing.
      - Run
    * - bias_mirror
      - 20072
-     - ``signoff run signoff/bias_mirror.toml``, commit @@COMMIT@@
+     - CI run of commit 8c05116
    * - ref_select
      - 4669
      - CI run of commit 942a892
@@ -470,13 +495,20 @@ weak bit's address and each repeat passed; the run took 4.8 CPU-minutes.
 What is unmet
 -------------
 
-No row of the locked specification is unmet. Two figures outside it are listed as open in the
-project's pending list:
+Every row of the locked specification is met in the CI run of commit 8c05116, but that run ended
+SIGNOFF FAIL: one of the 200 trip_margin_high runs (fs_cold, sample 27) aborted in a transient with
+a timestep too small in the latch, so that row has no complete set of figures. The project's
+pending list holds:
 
-- the margin-high trip at the ss, res low, 1.62 V, -40 C crossing, 2910 Ohm against 3000 Ohm
-  (no mismatch, extracted core, ``make crossings`` on the work tree of commit 35f6893). Mending it
-  needs a centring current that tracks the poly.
+- the open fuse with 12 uA out of IBIAS at ss, res high, 1.98 V: 0.623 V at -40 C and 0.609 V at
+  125 C against 0.6 V. The margin-high sense level of a fuse at the trip follows IBIAS and is
+  0.551 V there at 125 C, so the open fuse, which sits above it, cannot stay under 0.6 V with read
+  currents that follow IBIAS (margin-high window note).
+- the open fuse over 40 samples at ss, res high, 1.98 V, -40 C: 0.550 to 0.605 V, 4 samples over
+  0.6 V. The ceiling that keeps the 1.62 V margin-high reads off it is 20 to 25 mV higher at
+  1.98 V, and VCLAMP's mismatch sigma is 13 to 14 mV.
 - ref_select's own block row at the res-high 125 C crossings, 2623 and 2701 Ohm against its
   2600 Ohm, a block window set for the five corners.
+
 
 The 256-bit array with redundancy and a program path is not part of this IP.

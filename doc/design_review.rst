@@ -293,11 +293,12 @@ included. The table has the same columns as the one above.
        source (5 units) times Rclamp.
      - misses fuse_voltage at a crossing with mismatch
      - Partly mended. The ceiling now follows the margin-high sense level through temperature, so
-       it needs less step at 125 C, and the open fuse there spans @@B2FIX@@. VCLAMP sigma is still
+       it needs less step at 125 C, and the open fuse there spans 0.527 to 0.578 V over 40
+       samples at 1.98 V (CI run of commit 8c05116). VCLAMP sigma is still
        13 to 14 mV, not the 3 mV aimed at. Most of it comes from the mirror's input device, which
        every branch shares, so it acts as an IBIAS error of about 2.5% and is not reached by
        resizing the clamp-gate generator alone. At ss, res high, 1.98 V, -40 C, now the tightest
-       crossing, the 40 samples reach @@B2COLD@@.
+       crossing, the 40 samples reach 0.605 V, 4 of 40 over the limit (same run).
      - fuse_voltage_res_high_hot_high_supply and fuse_voltage_slow_cold_high_supply_samples, 40
        samples each; the second is in signoff/pending.
    * - B3

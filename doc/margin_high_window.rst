@@ -62,8 +62,11 @@ Figures
 
 The trips without mismatch come from ``signoff sim crossings/efuse_read.toml trip_high_plain``
 at every corner with ``--at ibias=8u,10u,12u``. The samples at the crossings come from ``make
-margin-high-crossings`` and those at the locked corners from the CI run of the trip_margin_high
-row. The sigma distances take the mean of the 40 samples. Every figure is on the extracted core of
+margin-high-crossings`` and those at the locked corners from the trip_margin_high row in the CI
+run of commit 8c05116. In that run one transient of fs_cold sample 27 aborted (timestep too small
+in the latch at its first step), and the figure the search printed for that sample is kept here.
+The project row at ss, res high, 1.62 V, 125 C (trip_margin_high_res_high_hot, same run) spans
+4272 to 4707 Ohm, sigma 100 Ohm, another draw of the same corner as ss_res_high_hot below. The sigma distances take the mean of the 40 samples. Every figure is on the extracted core of
 the design.
 
 .. list-table:: Margin-high trip (Ohm), extracted core
@@ -79,32 +82,32 @@ the design.
      - 4260
      - 3952
      - 3718
-     - @@CI_tt@@
-     - @@CID_tt@@
+     - 3805 to 4079, sigma 65
+     - 14.2 and 16.6
    * - ss_cold (ss, res high, 1.62 V, -40 C)
      - 4740
      - 4375
      - 4079
-     - @@CI_ss_cold@@
-     - @@CID_ss_cold@@
+     - 4211 to 4547, sigma 81
+     - 16.7 and 8.1
    * - ff_hot (ff, res low, 1.98 V, 125 C)
      - 3837
      - 3591
      - 3403
-     - @@CI_ff_hot@@
-     - @@CID_ff_hot@@
+     - 3464 to 3686, sigma 54
+     - 10.6 and 26.6
    * - sf_hot (sf, 1.62 V, 125 C)
      - 4166
      - 3911
      - 3686
-     - @@CI_sf_hot@@
-     - @@CID_sf_hot@@
+     - 3759 to 4034, sigma 67
+     - 13.3 and 16.7
    * - fs_cold (fs, 1.62 V, -40 C)
      - 4379
      - 4042
      - 3780
-     - @@CI_fs_cold@@
-     - @@CID_fs_cold@@
+     - 3878 to 4207, sigma 73
+     - 13.9 and 13.4
    * - ss_cold_high_vdd (ss, res high, 1.98 V, -40 C)
      - 4727
      - 4375
@@ -177,7 +180,9 @@ marked; the variants were edits of ip/bias_mirror.spice in a scratch work tree t
        40 samples at 10 uA
    * - 5. Tracking ceiling, 14-finger copy, Rclamp 58 units (the design)
      - 3591 to 4444 Ohm extracted, none on the ceiling; 40 samples at every crossing 3481 to 4613 Ohm (table above)
-     - @@ATT5FUSE@@
+     - at 1.98 V, 0.507 and 0.609 V at 8 and 12 uA at 125 C, 0.544, 0.585 and 0.623 V at
+       8, 10 and 12 uA at -40 C, and over 40 samples at 10 uA 0.527 to 0.578 V at 125 C and
+       0.550 to 0.605 V at -40 C (CI run of commit 8c05116)
 
 Other points of the same search, clamp operating point at ss, res high, 1.98 V, 125 C: a 9-finger
 copy with 38 units put the ceiling under the margin-high level at 125 C (0.443 V against 0.482 V);

@@ -65,6 +65,10 @@ corners and mismatch and the run that made each, the read timing, the curves, th
 the model's parameters and the sequencer's interface, timing and flow results. The table below
 gives each row's worst figure.
 
+The table below predates the margin-high centring and the tracking clamp ceiling. The rows of the
+design as it stands, from the CI run of commit 8c05116, are in the datasheet's table of rows, and
+its margin-high trips at every corner and crossing are in the margin-high window note.
+
 The extracted figures come from the CI job (`bash .ci/run` in a fresh clone of commit 35f6893 with
 an empty HOME, 8 cores, nothing else running; the CI runs of commits d169b6b and 942a892 gave the same values):
 the read path's rows from signoff/efuse_read.toml,
@@ -118,7 +122,11 @@ at tt.
 | preamp: gain_low (block) | at least 3 V/V | 6.0347 V/V (ff_hot); 6.0347 to 10.229 | 6.0267 V/V (ff_hot) | met |
 | sense_latch: t_cq (block) | at most 25 ns | 3.8 ns (ss_cold); 3.25 to 3.8 | 2.65 ns (ss_cold) | met |
 
-@@README_UNMET@@
+Two project rows are unmet and listed in signoff/pending with their attempts: the open fuse with
+12 uA out of IBIAS at ss, res high, 1.98 V (0.623 V at -40 C), and the open fuse over 40 mismatch
+samples at ss, res high, 1.98 V, -40 C (up to 0.605 V). The CI run of commit 8c05116 ended SIGNOFF
+FAIL, because one trip_margin_high transient at fs_cold (sample 27) aborted with a timestep too
+small in the latch.
 
 The drawn blocks in the same CI run:
 
@@ -135,8 +143,10 @@ The project needs ngspice, Magic, the SKY130 PDK under PDK_ROOT (sky130A), Icaru
 OpenROAD flow scripts under FLOW_HOME with Yosys and OpenROAD, and `signoff`, the
 sign-off tool that judges the benches, the drawn blocks' DRC and LVS, and the extracted netlists
 against the locked limits. Only a run whose last line is SIGNOFF PASS
-is signed off. In the CI run of commit 942a892 every configuration in signoff/ ended SIGNOFF PASS;
-signoff/pending lists two figures at crossings that no row holds.
+is signed off. In the CI run of commit 942a892 every configuration in signoff/ ended SIGNOFF PASS.
+In the CI run of commit 8c05116, with the margin-high centring, efuse_read ended SIGNOFF FAIL on
+one aborted transient (trip_margin_high, fs_cold, sample 27), and signoff/pending lists two unmet
+fuse-voltage rows and ref_select's block row at the crossings.
 
 On a fresh machine, from the project's root:
 
