@@ -495,8 +495,8 @@ weak bit's address and each repeat passed; the run took 4.8 CPU-minutes.
 What is unmet
 -------------
 
-Every row of the locked specification is met in the CI run of commit 8c05116, but that run ended
-SIGNOFF FAIL: one of the 200 trip_margin_high runs (fs_cold, sample 27) aborted in a transient with
+Every figure printed for the rows of the locked specification in the CI run of commit 8c05116 is
+within its limit, but that run ended SIGNOFF FAIL: one of the 200 trip_margin_high runs (fs_cold, sample 27) aborted in a transient with
 a timestep too small in the latch, so that row has no complete set of figures. The project's
 pending list holds:
 
