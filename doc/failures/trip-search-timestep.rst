@@ -13,6 +13,7 @@ which the latch sits near its balance point for a fuse close to the trip, and th
 step from that point does not converge. The design changed only in bias_mirror, so the sample's
 trip moved and a halving step of its search now lands there.
 
-Not mended. One deck with ``.option method=gear`` moved sample 26's trip from 3960 to 3969 Ohm (two
-search steps); whether it clears sample 27 is not known, because that run was stopped before it
-ended. A mend must keep every trip within a search step of today's or be recorded with its shift.
+Not mended. A scratch copy of the deck with ``.option method=gear`` moved sample 26's trip from
+3960 to 3969 Ohm (two search steps), and its sample 27 had not finished after 15 minutes, against
+about 15 s for the other samples, so gear integration is no mend either. A mend must keep every trip
+within a search step of today's or be recorded with its shift.
