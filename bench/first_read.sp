@@ -154,6 +154,10 @@ if vclamp_last_off ge length(time) - 1
   echo "VCLAMP not settled: still outside the band at the end of the wake-up run"
   quit 1
 end
+if vclamp_last_off = 0 | snr_last_off = 0
+  echo "wake-up not measured: VCLAMP or SNR never left its band, so the run did not start from standby"
+  quit 1
+end
 if snr_last_off ge length(time) - 1
   echo "SNR not settled: still outside the band at the end of the wake-up run"
   quit 1

@@ -131,7 +131,7 @@ held through the low phase, until at least the least t_CQ after the next rising 
      - 4000
      -
      - ns
-     - the wake_up_clamp_gate rows, VCLAMP settled in 2492 ns at ss_cold and 3226 ns at ss, res high, 1.62 V, 125 C (3794 ns there with 8 uA); signoff sim of first_read, extracted core, commit f522793
+     - the wake_up_clamp_gate rows, VCLAMP settled in 1464 ns at ss_cold and 1894 ns at ss, res high, 1.62 V, 125 C (CI run of commit 8c05116, extracted core), and 2180 ns there with 8 uA (signoff sim of first_read, extracted core, design of commit 8c05116)
    * - t_AS, address and MARGIN stable before CLK rises
      - 10.4
      -
