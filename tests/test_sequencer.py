@@ -159,3 +159,15 @@ def test_known_dout_passes_the_scan(tmp_path):
 def test_unknown_scan_without_its_settings_fails(tmp_path, plusargs):
     with pytest.raises(SimulationError):
         run_unknown_scan(tmp_path, *plusargs)
+
+
+# MARGIN-HIGH WAKE-UP
+def wake_cycles(tmp_path, *plusargs):
+    sources = [ROOT / "rtl" / "efuse_scan.sv", ROOT / "rtl" / "tb" / "scan_unknown_tb.sv"]
+    output = simulate(sources, tmp_path / "run", ("+unknown=none",) + plusargs)
+    return figure(output, "wake_cycles"), figure(output, "pass")
+
+
+def test_margin_high_scan_waits_its_own_t_en(tmp_path):
+    assert wake_cycles(tmp_path / "low") == (104, 1)
+    assert wake_cycles(tmp_path / "high", "+margin_high") == (304, 1)

@@ -42,6 +42,7 @@ module scan_unknown_tb;
     if (!clean && !($value$plusargs("unknown_address=%d", unknown_address)
                     && unknown_address >= 0 && unknown_address < 64))
       $fatal(1, "no +unknown_address from 0 to 63");
+    if ($test$plusargs("margin_high")) margin = 2'b10;
   end
 
   always_comb
@@ -51,6 +52,14 @@ module scan_unknown_tb;
   int reads = 0;
 
   always @(posedge strobe) reads++;
+
+  // WAKE-UP: 10 NS CYCLES FROM RDEN RISING TO THE FIRST STROBE
+  realtime rden_rise = -1.0;
+  int wake_cycles = -1;
+
+  always @(posedge rden) rden_rise = $realtime;
+  always @(posedge strobe)
+    if (wake_cycles < 0 && rden_rise >= 0.0) wake_cycles = $rtoi((($realtime - rden_rise) / 10.0) + 0.5);
 
   // SCAN
   bit ended = 1'b0;
@@ -71,6 +80,7 @@ module scan_unknown_tb;
     else $display("scan with dout %0s at address %0d:", level_name, unknown_address);
     $display("scan_ended = %0d", ended);
     $display("reads = %0d", reads);
+    $display("wake_cycles = %0d", wake_cycles);
     $display("pass = %b", pass);
     $display("fail_address = %0d", fail_address);
     $finish;
