@@ -9,6 +9,9 @@ efuse_read first margin-high read after RDEN, fuse 3% under the settled trip, st
 .include ../ip/fuse_array.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param rfuse=4000
+* every node gets 10 TOhm to ground, so the latch's floating tail has a DC level: without it a
+* trip search's operating point at -40 C can put that node at thousands of volts
+.option rshunt=1e13
 * awake = 1 holds RDEN and the bias sink on from the start, so a transient starts settled;
 * awake = 0 starts in standby and raises both at 10 ns
 .param awake=1

@@ -497,8 +497,11 @@ What is unmet
 
 Every figure printed for the rows of the locked specification in the CI run of commit 8c05116 is
 within its limit, but that run ended SIGNOFF FAIL: one of the 200 trip_margin_high runs (fs_cold, sample 27) aborted in a transient with
-a timestep too small in the latch, so that row has no complete set of figures. The project's
-pending list holds:
+a timestep too small in the latch, so that row has no complete set of figures. That transient
+started from a false operating point with the latch's floating tail at 4391 V; the trip decks now
+give every node 10 TOhm to ground, and ``signoff sim signoff/efuse_read.toml trip_high --corner
+fs_cold --samples 40`` with that change finished all 40 samples at 3878.4 to 4210.6 Ohm (extracted
+core). The project's pending list holds:
 
 - the open fuse with 12 uA out of IBIAS at ss, res high, 1.98 V: 0.623 V at -40 C and 0.609 V at
   125 C against 0.6 V. The margin-high sense level of a fuse at the trip follows IBIAS and is

@@ -64,7 +64,9 @@ The trips without mismatch come from ``signoff sim crossings/efuse_read.toml tri
 at every corner with ``--at ibias=8u,10u,12u``. The samples at the crossings come from ``make
 margin-high-crossings`` and those at the locked corners from the trip_margin_high row in the CI
 run of commit 8c05116. In that run one transient of fs_cold sample 27 aborted (timestep too small
-in the latch at its first step), and the figure the search printed for that sample is kept here.
+in the latch at its first step), and the figure the search printed for that sample is kept here;
+the rerun with the mend (10 TOhm from every node to ground in the trip decks) gave the same 3952
+Ohm for it and 3878 to 4211 Ohm over the 40 samples.
 The project row at ss, res high, 1.62 V, 125 C (trip_margin_high_res_high_hot, same run) spans
 4272 to 4707 Ohm, sigma 100 Ohm, another draw of the same corner as ss_res_high_hot below. The sigma distances take the mean of the 40 samples. Every figure is on the extracted core of
 the design.

@@ -624,6 +624,12 @@ TRIPS = {
     "trip_high": ("high", 4000, 11),
 }
 TRIP_STROBE = 5e-9
+# The sense latch's tail floats while CLK is low. At fs, 1.62 V, -40 C a search's operating
+# point was once found with it at 4391 V, from which the transient stopped at its first
+# femtoseconds. A 10 TOhm path from every node to ground gives it a DC level and carries under
+# 0.2 pA, nothing beside the microamps of the read path.
+RSHUNT = """* every node gets 10 TOhm to ground, so the latch's floating tail has a DC level
+.option rshunt=1e13"""
 TRIP_STOP = 15e-9
 
 
@@ -639,6 +645,7 @@ def trip_deck(name):
     }
     return f"""{header(f"efuse_read {margin} trip, search on the fuse resistance", top=False)}
 .param rfuse={nominal}
+{RSHUNT}
 
 * SUPPLIES
 Vdd VDD 0 {{vdd}}

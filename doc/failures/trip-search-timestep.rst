@@ -8,12 +8,29 @@ such a run as one that gave no value, so efuse_read ended SIGNOFF FAIL although 
 was printed is inside its limits. ``signoff sim signoff/efuse_read.toml trip_high --corner fs_cold
 --samples 40`` on the same design repeats it exactly.
 
-Cause, as far as it was followed: the search starts each transient from an operating point in
-which the latch sits near its balance point for a fuse close to the trip, and the first trapezoidal
-step from that point does not converge. The design changed only in bias_mirror, so the sample's
-trip moved and a halving step of its search now lands there.
+Cause: the operating point that starts the failing transients (the third and fourth halvings, at
+4750 and 4225 Ohm, not near the trip) was false. The sense latch's tail node floats while CLK is
+low, and Newton's method left it at 4391 V; the transient could not leave that point. The true
+level is about 0.4 V (the operating points of the other transients in the same run).
 
-Not mended. A scratch copy of the deck with ``.option method=gear`` moved sample 26's trip from
-3960 to 3969 Ohm (two search steps), and its sample 27 had not finished after 15 minutes, against
-about 15 s for the other samples, so gear integration is no mend either. A mend must keep every trip
-within a search step of today's or be recorded with its shift.
+Tried first: ``.option method=gear`` on a scratch copy. Sample 26's trip moved from 3960 to 3969
+Ohm and sample 27 had not finished after 15 minutes, against about 15 s for the other samples.
+
+Fix: every trip deck (scripts/make_benches.py) and bench/first_read.sp carry ``.option
+rshunt=1e13``, 10 TOhm from every node to ground, which gives the tail a DC level and carries under
+0.2 pA. A scratch copy of sample 27's deck with it gave 3952.25 Ohm, the figure the failed run had
+printed, and its tail sat at 0.48 V at every operating point. ``signoff sim signoff/efuse_read.toml
+trip_high --corner fs_cold --samples 40`` with the fix: all 40 runs finished, 3878.4-4210.6 Ohm,
+sigma 75.2 (before: 3878-4207, sample 27 aborted). 39 samples moved by at most one search step
+(4.1 Ohm), or not at all.
+
+Sample 19 moved from 3960.45 to 3919.43 Ohm. The cause is in the bench's decision, not in the
+option: with the same operating point of the read path, fixed-fuse transients of that sample's deck
+read the previous DOUT anywhere from 3920 to 3970 Ohm. At fs, 1.62 V, -40 C the latch's input pair
+sits at a common mode of about 0.55 V at margin-high, so after the strobe latn and latp fall from
+about 1.71 V to only 1.2-1.4 V in the 10 ns before the trip decks sample DOUT; near the trip the
+output stage has not flipped by then and keeps whatever state the operating point gave it. The
+search then lands anywhere in that 50 Ohm band (1.3 percent), and the option changed which state
+Newton's method picked at one halving. The band is far inside the 3-5 kOhm limits and was left as
+it is; the latch's slow evaluation at cold with a low input common mode is a note for the latch, not
+for the trip search.

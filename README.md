@@ -126,7 +126,11 @@ Two project rows are unmet and listed in signoff/pending with their attempts: th
 12 uA out of IBIAS at ss, res high, 1.98 V (0.623 V at -40 C), and the open fuse over 40 mismatch
 samples at ss, res high, 1.98 V, -40 C (up to 0.605 V). The CI run of commit 8c05116 ended SIGNOFF
 FAIL, because one trip_margin_high transient at fs_cold (sample 27) aborted with a timestep too
-small in the latch.
+small in the latch. Its operating point was false: the latch's tail floats while CLK is low and was
+left at 4391 V. The trip decks and the first-read bench now give every node 10 TOhm to ground; with
+that, `signoff sim signoff/efuse_read.toml trip_high --corner fs_cold --samples 40` finished all 40
+samples, 3878.4 to 4210.6 Ohm on the extracted core (failure note "Trip search aborted at fs_cold,
+sample 27" in doc/failures).
 
 The drawn blocks in the same CI run:
 
