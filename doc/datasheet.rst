@@ -14,8 +14,9 @@ Unless it says otherwise, every figure here comes from the read path with its co
 ref_select, preamp, sense_latch) drawn in Magic and simulated from its extraction, and with the
 other blocks (read_control, row_driver, column_mux, fuse_array) from their schematics. Each figure
 names the run that made it. "CI run" means ``bash .ci/run`` in a fresh clone with an empty HOME.
-The table of rows comes from the CI run of commit 8c05116, the design with the margin-high
-centring. Figures that name the CI run of commit 942a892 predate that change and were not taken
+The table of rows comes from the CI run of commit 5387869, the design with the margin-high
+centring; other figures that name the CI run of commit 8c05116 are of the same design, whose trip
+decks had no shunt to ground yet (What is unmet). Figures that name the CI run of commit 942a892 predate that change and were not taken
 again; the read timing below is among them.
 
 Pins
@@ -495,13 +496,12 @@ weak bit's address and each repeat passed; the run took 4.8 CPU-minutes.
 What is unmet
 -------------
 
-Every figure printed for the rows of the locked specification in the CI run of commit 8c05116 is
-within its limit, but that run ended SIGNOFF FAIL: one of the 200 trip_margin_high runs (fs_cold, sample 27) aborted in a transient with
-a timestep too small in the latch, so that row has no complete set of figures. That transient
-started from a false operating point with the latch's floating tail at 4391 V; the trip decks now
-give every node 10 TOhm to ground, and ``signoff sim signoff/efuse_read.toml trip_high --corner
-fs_cold --samples 40`` with that change finished all 40 samples at 3878.4 to 4210.6 Ohm (extracted
-core). The project's pending list holds:
+In the CI run of commit 5387869 every row of the locked specification is met, and efuse_read
+ended SIGNOFF OPEN (not signed off) on the two project rows below, which are in the pending list;
+the other configurations ended SIGNOFF PASS. The CI run of commit 8c05116 had ended SIGNOFF FAIL
+because one of the 200 trip_margin_high runs (fs_cold, sample 27) aborted in a transient that
+started from a false operating point, with the latch's floating tail at 4391 V; the trip decks now
+give every node 10 TOhm to ground. The project's pending list holds:
 
 - the open fuse with 12 uA out of IBIAS at ss, res high, 1.98 V: 0.623 V at -40 C and 0.609 V at
   125 C against 0.6 V. The margin-high sense level of a fuse at the trip follows IBIAS and is

@@ -61,15 +61,13 @@ Figures
 -------
 
 The trips without mismatch come from ``signoff sim crossings/efuse_read.toml trip_high_plain``
-at every corner with ``--at ibias=8u,10u,12u``. The samples at the crossings come from ``make
-margin-high-crossings`` and those at the locked corners from the trip_margin_high row in the CI
-run of commit 8c05116. In that run one transient of fs_cold sample 27 aborted (timestep too small
-in the latch at its first step), and the figure the search printed for that sample is kept here;
-the rerun with the mend (10 TOhm from every node to ground in the trip decks) gave the same 3952
-Ohm for it and 3878 to 4211 Ohm over the 40 samples.
-The project row at ss, res high, 1.62 V, 125 C (trip_margin_high_res_high_hot, same run) spans
-4272 to 4707 Ohm, sigma 100 Ohm, another draw of the same corner as ss_res_high_hot below. The sigma distances take the mean of the 40 samples. Every figure is on the extracted core of
-the design.
+at every corner with ``--at ibias=8u,10u,12u``, and the samples at the crossings from ``make
+margin-high-crossings``, both on the work tree of commit 8c05116. The samples at the locked
+corners come from the trip_margin_high row in the CI run of commit 5387869, whose trip decks give
+every node 10 TOhm to ground (failure note on the trip search aborted at fs_cold). The project row
+at ss, res high, 1.62 V, 125 C (trip_margin_high_res_high_hot, same run) spans 4272 to 4674 Ohm,
+sigma 96 Ohm, another draw of the same corner as ss_res_high_hot below. The sigma distances take
+the mean of the 40 samples. Every figure is on the extracted core of the design.
 
 .. list-table:: Margin-high trip (Ohm), extracted core
    :header-rows: 1
@@ -84,20 +82,20 @@ the design.
      - 4260
      - 3952
      - 3718
-     - 3805 to 4079, sigma 65
-     - 14.2 and 16.6
+     - 3805 to 4079, sigma 64
+     - 14.3 and 16.7
    * - ss_cold (ss, res high, 1.62 V, -40 C)
      - 4740
      - 4375
      - 4079
-     - 4211 to 4547, sigma 81
+     - 4211 to 4543, sigma 81
      - 16.7 and 8.1
    * - ff_hot (ff, res low, 1.98 V, 125 C)
      - 3837
      - 3591
      - 3403
-     - 3464 to 3686, sigma 54
-     - 10.6 and 26.6
+     - 3476 to 3686, sigma 52
+     - 10.8 and 27.3
    * - sf_hot (sf, 1.62 V, 125 C)
      - 4166
      - 3911
@@ -108,8 +106,8 @@ the design.
      - 4379
      - 4042
      - 3780
-     - 3878 to 4207, sigma 73
-     - 13.9 and 13.4
+     - 3878 to 4211, sigma 75
+     - 13.5 and 13.1
    * - ss_cold_high_vdd (ss, res high, 1.98 V, -40 C)
      - 4727
      - 4375

@@ -34,3 +34,9 @@ search then lands anywhere in that 50 Ohm band (1.3 percent), and the option cha
 Newton's method picked at one halving. The band is far inside the 3-5 kOhm limits and was left as
 it is; the latch's slow evaluation at cold with a low input common mode is a note for the latch, not
 for the trip search.
+
+In the CI run of commit 5387869, with the shunt, every trip run finished and efuse_read ended with
+only the two pending fuse-voltage rows open. Against the CI run of commit 8c05116 the extremes
+moved by a few search steps: trip_margin_high at ff_hot from 3464 to 3476 Ohm, its res-high 125 C
+row from 4707 to 4674 Ohm, trip_margin_low from 430.2-572.7 to 427.1-569.7 Ohm, trip_normal at
+ss_cold from 2205 to 2201 Ohm, the same order as the decision band above.

@@ -66,7 +66,7 @@ the model's parameters and the sequencer's interface, timing and flow results. T
 gives each row's worst figure.
 
 The table below predates the margin-high centring and the tracking clamp ceiling. The rows of the
-design as it stands, from the CI run of commit 8c05116, are in the datasheet's table of rows, and
+design as it stands, from the CI run of commit 5387869, are in the datasheet's table of rows, and
 its margin-high trips at every corner and crossing are in the margin-high window note.
 
 The extracted figures come from the CI job (`bash .ci/run` in a fresh clone of commit 35f6893 with
@@ -127,10 +127,10 @@ Two project rows are unmet and listed in signoff/pending with their attempts: th
 samples at ss, res high, 1.98 V, -40 C (up to 0.605 V). The CI run of commit 8c05116 ended SIGNOFF
 FAIL, because one trip_margin_high transient at fs_cold (sample 27) aborted with a timestep too
 small in the latch. Its operating point was false: the latch's tail floats while CLK is low and was
-left at 4391 V. The trip decks and the first-read bench now give every node 10 TOhm to ground; with
-that, `signoff sim signoff/efuse_read.toml trip_high --corner fs_cold --samples 40` finished all 40
-samples, 3878.4 to 4210.6 Ohm on the extracted core (failure note "Trip search aborted at fs_cold,
-sample 27" in doc/failures).
+left at 4391 V. The trip decks and the first-read bench now give every node 10 TOhm to ground
+(failure note "Trip search aborted at fs_cold, sample 27" in doc/failures). In the CI run of
+commit 5387869, with that change, every trip_margin_high run finished: 3476 to 4543 Ohm over the
+200 samples at the five corners on the extracted core.
 
 The drawn blocks in the same CI run:
 
@@ -148,9 +148,10 @@ OpenROAD flow scripts under FLOW_HOME with Yosys and OpenROAD, and `signoff`, th
 sign-off tool that judges the benches, the drawn blocks' DRC and LVS, and the extracted netlists
 against the locked limits. Only a run whose last line is SIGNOFF PASS
 is signed off. In the CI run of commit 942a892 every configuration in signoff/ ended SIGNOFF PASS.
-In the CI run of commit 8c05116, with the margin-high centring, efuse_read ended SIGNOFF FAIL on
-one aborted transient (trip_margin_high, fs_cold, sample 27), and signoff/pending lists two unmet
-fuse-voltage rows and ref_select's block row at the crossings.
+In the CI run of commit 5387869, with the margin-high centring, bias_mirror, preamp, ref_select
+and sense_latch ended SIGNOFF PASS and efuse_read ended SIGNOFF OPEN (not signed off) on the two
+unmet fuse-voltage rows that signoff/pending lists, beside ref_select's block row at the crossings
+(60.0 min wall, 430 CPU-min on 8 cores).
 
 On a fresh machine, from the project's root:
 
