@@ -82,14 +82,18 @@ let signal = 0
 let band = 0
 let dout_end = 0
 let first_read_intact = 0
+* tran runs that ended before their stop time (an aborted run keeps its first femtoseconds)
+let short_runs = 0
 
 * SETTLED TRIP, BRACKET
 * DOUT high reads blown.
 alter rfuse = $&low
 tran 0.1n 1.5e-08 0 0.5n
+let short_runs = short_runs + (time[length(time) - 1] lt 1.4985e-08)
 let decision_low = v(dout)[length(time) - 1] gt supply / 2
 alter rfuse = $&high
 tran 0.1n 1.5e-08 0 0.5n
+let short_runs = short_runs + (time[length(time) - 1] lt 1.4985e-08)
 let decision_high = v(dout)[length(time) - 1] gt supply / 2
 if decision_low > decision_high
   echo "reads inverted: 1600 Ohm reads blown and 10000 Ohm intact"
@@ -109,6 +113,7 @@ while step lt 11
   let middle = (low + high) / 2
   alter rfuse = $&middle
   tran 0.1n 1.5e-08 0 0.5n
+  let short_runs = short_runs + (time[length(time) - 1] lt 1.4985e-08)
   if v(dout)[length(time) - 1] gt supply / 2
     let high = middle
   else
@@ -117,6 +122,10 @@ while step lt 11
   let step = step + 1
 end
 let trip_ohm = (low + high) / 2
+if short_runs > 0
+  echo "settled trip not measured: a tran ended before its stop time"
+  quit 1
+end
 let rfuse_read = 0.97 * trip_ohm
 echo "trip_ohm = $&trip_ohm"
 echo "first_read_rfuse_ohm = $&rfuse_read"
@@ -127,11 +136,17 @@ echo "first_read_rfuse_ohm = $&rfuse_read"
 * would take the latch's offset in as signal.
 alter rfuse = $&trip_ohm
 tran 0.1n 1.5e-08 0 0.5n
+let short_runs = short_runs + (time[length(time) - 1] lt 1.4985e-08)
 let snf_trip = v(snf)[0]
 alter rfuse = $&rfuse_read
 tran 0.1n 1.5e-08 0 0.5n
+let short_runs = short_runs + (time[length(time) - 1] lt 1.4985e-08)
 let vclamp_final = v(xbias.vclamp)[0]
 let snr_final = v(snr)[0]
+if short_runs > 0
+  echo "margin-high signal not measured: a tran ended before its stop time"
+  quit 1
+end
 let signal = snf_trip - v(snf)[0]
 if signal le 0
   echo "no margin-high signal: SNF does not fall from the trip to a fuse 3% under it"
@@ -150,6 +165,11 @@ alterparam t_clk = 10u
 reset
 alter rfuse = $&rfuse_read
 tran 0.1n $&wake_end 0 2n
+let short_runs = short_runs + (time[length(time) - 1] lt 0.999 * wake_end)
+if short_runs > 0
+  echo "wake-up not measured: a tran ended before its stop time"
+  quit 1
+end
 let index_all = vector(length(time))
 let vclamp_last_off = vecmax((abs(v(xbias.vclamp) - vclamp_final) gt band) * index_all)
 let snr_last_off = vecmax((abs(v(snr) - snr_final) gt band) * index_all)
@@ -184,6 +204,11 @@ alterparam t_clk = $&t_strobe
 reset
 alter rfuse = $&rfuse_read
 tran 0.1n $&read_end 0 1n
+let short_runs = short_runs + (time[length(time) - 1] lt 0.999 * read_end)
+if short_runs > 0
+  echo "first read not measured: a tran ended before its stop time"
+  quit 1
+end
 let dout_end = v(dout)[length(time) - 1]
 if abs(dout_end - supply / 2) lt 0.3 * supply
   echo "first read undecided: DOUT at mid-supply 20 ns after the strobe"

@@ -690,7 +690,9 @@ def trip_search_block(low, high, halvings, stop=TRIP_STOP):
 
     Two trans bracket the trip at low and high, then the halvings narrow it. A trip outside the
     range prints the range's edge, which lies beyond the limit on that side; reads that are
-    inverted (low blown and high intact) stop the run."""
+    inverted (low blown and high intact) stop the run, and so does a tran that ended before stop
+    (an aborted run would leave a decision taken on its first femtoseconds)."""
+    ended_early = f"let short_runs = short_runs + (time[length(time) - 1] lt {0.999 * stop:g})"
     return f"""let low = {low:g}
 let high = {high:g}
 * loop vectors live in the const plot, so every tran keeps them
@@ -698,13 +700,16 @@ let middle = 0
 let step = 0
 let decision_low = 0
 let decision_high = 0
+let short_runs = 0
 
 * BRACKET
 alter rfuse = $&low
 tran 0.1n {eng(stop)} 0 0.5n
+{ended_early}
 let decision_low = v(dout)[length(time) - 1] gt supply / 2
 alter rfuse = $&high
 tran 0.1n {eng(stop)} 0 0.5n
+{ended_early}
 let decision_high = v(dout)[length(time) - 1] gt supply / 2
 if decision_low > decision_high
   echo "reads inverted: {low:g} Ohm reads blown and {high:g} Ohm intact"
@@ -731,6 +736,7 @@ if searching = 1
     let middle = (low + high) / 2
     alter rfuse = $&middle
     tran 0.1n {eng(stop)} 0 0.5n
+    {ended_early}
     if v(dout)[length(time) - 1] gt supply / 2
       let high = middle
     else
@@ -739,6 +745,10 @@ if searching = 1
     let step = step + 1
   end
   let trip_ohm = (low + high) / 2
+end
+if short_runs > 0
+  echo "search not measured: $&short_runs tran runs ended before {eng(stop)}"
+  quit 1
 end
 echo "trip_ohm = $&trip_ohm\""""
 

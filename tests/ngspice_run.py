@@ -15,5 +15,5 @@ def run_ngspice(folder, name, deck, errors_fail=False):
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=60)
     log = result.stdout + result.stderr
     if result.returncode != 0 or (errors_fail and re.search(r"^Error", log, re.MULTILINE)):
-        raise SimulationFailed(f"ngspice exited {result.returncode}: {log[-300:]}")
+        raise SimulationFailed(f"ngspice exited {result.returncode}: {result.stdout[-300:]}{result.stderr[-300:]}")
     return log

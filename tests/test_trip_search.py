@@ -10,14 +10,16 @@ from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 
-def search(tmp_path, dout, low=1600, high=10000, halvings=11, node="dout"):
-    """A 1 mA source into rfuse; DOUT is the given B-source expression of v(fuse)."""
+def search(tmp_path, dout, low=1600, high=10000, halvings=11, node="dout", before=""):
+    """A 1 mA source into rfuse; DOUT is the given B-source expression of v(fuse). before: control
+    lines ahead of the search."""
     deck = f"""trip search test
 Ifuse 0 fuse 1m
 Rfuse fuse 0 1000
 Bdout {node} 0 V = {dout}
 .csparam supply=1.8
 .control
+{before}
 {make_benches.trip_search_block(low, high, halvings)}
 .endc
 .end
@@ -62,3 +64,10 @@ def test_inverted_reads_fail(tmp_path):
 def test_missing_dout_fails(tmp_path):
     with pytest.raises(SimulationFailed):
         search(tmp_path, "v(fuse) > 3.4567 ? 1.8 : 0", node="elsewhere")
+
+
+def test_runs_that_end_early_fail(tmp_path):
+    # a breakpoint halts every tran at 5 ns, as an aborted run stops short of the stop time
+    with pytest.raises(SimulationFailed) as failure:
+        search(tmp_path, "v(fuse) > 3.4567 ? 1.8 : 0", before="stop when time > 5n")
+    assert "search not measured: 13 tran runs ended before" in str(failure.value)

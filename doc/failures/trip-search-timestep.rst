@@ -25,8 +25,9 @@ sigma 75.2 (before: 3878-4207, sample 27 aborted). 39 samples moved by at most o
 (4.1 Ohm), or not at all.
 
 Sample 19 moved from 3960.45 to 3919.43 Ohm. The cause is in the bench's decision, not in the
-option: with the same operating point of the read path, fixed-fuse transients of that sample's deck
-read the previous DOUT anywhere from 3920 to 3970 Ohm. At fs, 1.62 V, -40 C the latch's input pair
+option: fixed-fuse transients of that sample's deck, started once with the output stage's q
+node held low and once high by ``.nodeset`` (the read path's operating point otherwise the same),
+kept that start state as DOUT anywhere from 3920 to 3970 Ohm. At fs, 1.62 V, -40 C the latch's input pair
 sits at a common mode of about 0.55 V at margin-high, so after the strobe latn and latp fall from
 about 1.71 V to only 1.2-1.4 V in the 10 ns before the trip decks sample DOUT; near the trip the
 output stage has not flipped by then and keeps whatever state the operating point gave it. The
@@ -34,6 +35,16 @@ search then lands anywhere in that 50 Ohm band (1.3 percent), and the option cha
 Newton's method picked at one halving. The band is far inside the 3-5 kOhm limits and was left as
 it is; the latch's slow evaluation at cold with a low input common mode is a note for the latch, not
 for the trip search.
+
+Every figure here is on the extracted core (bias_mirror, ref_select, preamp and sense_latch from
+their layouts, the other blocks from their schematics). The scratch copies of the decks (gear,
+sample 27 with the shunt, sample 19's fixed-fuse transients) were made from signoff's run folders
+and are not committed.
+
+Guard added after the review of this change: a trip search, and each step of the first-read bench,
+now fails when a tran ended before its stop time, so a decision or a figure can no longer come
+from an aborted run even where the simulator's own message is missed (test: a breakpoint that halts
+every tran at 5 ns fails the search).
 
 In the CI run of commit 5387869, with the shunt, every trip run finished and efuse_read ended with
 only the two pending fuse-voltage rows open. Against the CI run of commit 8c05116 the extremes
