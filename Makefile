@@ -11,10 +11,10 @@ BENCHES := read checkerboard access first_read fuse_voltage standby trip_normal 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# GENERATED NETLISTS AND DECKS
+# GENERATED NETLIST AND BENCH STIMULI
 generate:
 	$(PYTHON) scripts/make_fuse_array.py
-	$(PYTHON) scripts/make_benches.py
+	$(PYTHON) scripts/write_stimuli.py
 
 # ONE BENCH AT ONE CORNER, e.g. make read CORNER=ss_cold
 $(BENCHES): layout rtl

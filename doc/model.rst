@@ -101,9 +101,9 @@ The bench
 
 The bench runs characterise.py, then a trip search on the model in Icarus (model/trip_tb.sv,
 12 halvings from 800 to 5000 Ohm at MARGIN 00, one fuse read at a time) and the transistor search
-of the trip_normal row, its deck from scripts/make_benches.py with signoff's cells in place of
-the ip/ files. It prints model_trip_ohm, transistor_trip_ohm and trip_error_pct, the difference
-over the transistor trip. The model_trip_error row holds it to 10% at tt.
+of the trip_normal row, bench/trip_normal.sp with signoff's cells in place of the ip/ files. It
+prints model_trip_ohm, transistor_trip_ohm and trip_error_pct, the difference over the transistor
+trip. The model_trip_error row holds it to 10% at tt.
 
 Results
 -------

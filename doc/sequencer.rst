@@ -155,7 +155,7 @@ flow took 69 s of wall time and 90 s of CPU time on two threads (with logic_rese
 Row scan
 --------
 
-row_scan (bench/row_scan.sp, written by scripts/make_benches.py) runs the sequencer in Icarus
+row_scan (bench/row_scan.sp) runs the sequencer in Icarus
 through ngspice's d_cosim against the whole read path, with the drawn core from its extraction.
 A tester program (bench/row_scan_tester.sv) around the sequencer runs the four scans of the
 checks above, the repeats with the bit that the sequencer reported, and puts out one bit for each

@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-import make_benches as benches  # noqa: E402
+import deck_blocks as benches  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 CODES = ["00", "01", "10", "11"]          # MARGIN[1:0] as on the pins
@@ -321,7 +321,7 @@ tran 0.1n {benches.eng(strobe)} 0 1n
 * compose makes a scalar of a single value, which the measure cannot index
 compose strobe values {benches.eng(strobe)} {benches.eng(strobe)}
 let index_all = vector(length(time))
-{benches.wake_up_block("v(snr)", benches.T_RDEN)}
+{benches.control_block("access.sp", "WAKE-UP").replace("v(xdut.snr)", "v(snr)")}
 .endc
 .end
 """
@@ -455,7 +455,8 @@ tran 0.02n {benches.eng(stop)} 0 0.05n
 compose strobe values {" ".join(benches.eng(s) for s in LATCH_STROBES)}
 compose expect values {" ".join(str(b) for b in expected)}
 compose targets values {" ".join(str(k) for k in range(1, len(LATCH_STROBES)))}
-{benches.clock_to_dout_block()}
+let window = 40n
+{benches.control_block("sense_latch_alone.sp", "CLOCK TO DOUT")}
 echo "t_cq_ns = $&t_cq_ns"
 .endc
 .end

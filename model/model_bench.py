@@ -2,6 +2,7 @@
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -9,16 +10,23 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
-from characterise import SimulationFailed, benches, parse_figures  # noqa: E402
+from characterise import SimulationFailed, parse_figures  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "efuse_read_model.sv", ROOT / "model" / "trip_tb.sv"]
 MODEL_HALVINGS = 12
+TRIP_DECK = ROOT / "bench" / "trip_normal.sp"
 
 
 def search_range():
-    """The normal trip deck's search range, 0.4 to 2.5 times the tap."""
-    _, nominal, _ = benches.TRIPS["trip_normal"]
-    return 0.4 * nominal, 2.5 * nominal
+    """The normal trip deck's search range, read from its let lines."""
+    text = TRIP_DECK.read_text()
+    edges = []
+    for name in ("low", "high"):
+        found = re.search(rf"^let {name} = ([0-9.]+)$", text, re.MULTILINE)
+        if not found:
+            raise SimulationFailed(f"bench/trip_normal.sp sets no {name} edge of its search")
+        edges.append(float(found.group(1)))
+    return tuple(edges)
 
 
 def trip_error_pct(model_ohm, transistor_ohm):
@@ -46,7 +54,7 @@ def model_trip(folder, parameters, margin="00", bounds=None, halvings=MODEL_HALV
 
 def transistor_trip(folder, header, netlist):
     """The normal trip deck of the trip_normal row, on the cells that signoff gives this bench."""
-    deck = characterise.with_signoff_cells(benches.trip_deck("trip_normal"), header, netlist)
+    deck = characterise.with_signoff_cells(TRIP_DECK.read_text(), header, netlist)
     return characterise.run_deck(folder, "trip_normal", deck, ["trip_ohm"])["trip_ohm"]
 
 

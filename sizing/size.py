@@ -202,6 +202,9 @@ def run_deck(folder, deck, corner, names, timeout, seed=1, netlists=None):
     netlists maps a cell to a file that stands in for ip/CELL.spice, relative to folder.
     """
     text = (ROOT / "bench" / f"{deck}.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    # the copy runs elsewhere, so its stimulus includes are read from bench/
+    text = re.sub(r"^\.include (\w+_stimulus\.inc)$", lambda match: f".include {ROOT / 'bench' / match.group(1)}",
+                  text, flags=re.MULTILINE)
     for cell, netlist in (netlists or {}).items():
         include = f".include ../ip/{cell}.spice\n"
         if include not in text:

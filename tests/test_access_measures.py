@@ -5,10 +5,9 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
-import make_benches  # noqa: E402
+from deck_blocks import control_block  # noqa: E402
 from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
-
 
 
 def run(tmp_path, circuit, control, names):
@@ -28,7 +27,8 @@ def run(tmp_path, circuit, control, names):
 def wake_up(tmp_path, node_wave):
     circuit = f"Vsnr snr 0 {node_wave}\nRsnr snr 0 1k"
     control = "\n".join(["tran 1n 1.2u 0 1n", "compose strobe values 1.01e-06 1.21e-06",
-                         "let index_all = vector(length(time))", make_benches.wake_up_block("v(snr)", 10e-9)])
+                         "let index_all = vector(length(time))",
+                         control_block("access.sp", "WAKE-UP").replace("v(xdut.snr)", "v(snr)")])
     return run(tmp_path, circuit, control, ["t_en_ns"])["t_en_ns"]
 
 
@@ -59,7 +59,7 @@ def test_node_that_never_rises_fails(tmp_path):
 STROBES = [100e-9, 200e-9, 300e-9]
 
 
-def clock_to_dout(tmp_path, delays, expected=(1, 0, 1), dout_levels=(1, 0, 1)):
+def clock_to_dout(tmp_path, delays, expected=(1, 0, 1), dout_levels=(1, 0, 1), deck="access.sp"):
     """CLK rises (200 ps edge) at each strobe; DOUT moves to dout_levels[k] delays[k] after strobe k."""
     clock = ["0 0"]
     for strobe in STROBES:
@@ -75,14 +75,17 @@ def clock_to_dout(tmp_path, delays, expected=(1, 0, 1), dout_levels=(1, 0, 1)):
         f"compose strobe values {' '.join(f'{s:g}' for s in STROBES)}",
         f"compose expect values {' '.join(str(e) for e in expected)}",
         "compose targets values 1 2",
-        make_benches.clock_to_dout_block(),
+        "let index_all = vector(length(time))",
+        "let window = 40n",
+        control_block(deck, "CLOCK TO DOUT"),
         'echo "t_cq_ns = $&t_cq_ns"'])
     return run(tmp_path, circuit, control, ["t_cq_ns"])["t_cq_ns"]
 
 
-def test_worst_clock_to_dout_in_both_orders(tmp_path):
-    assert clock_to_dout(tmp_path, [1e-9, 3e-9, 7e-9]) == pytest.approx(7, abs=0.2)
-    assert clock_to_dout(tmp_path, [1e-9, 7e-9, 3e-9]) == pytest.approx(7, abs=0.2)
+@pytest.mark.parametrize("deck", ["access.sp", "sense_latch_alone.sp"])
+def test_worst_clock_to_dout_in_both_orders(tmp_path, deck):
+    assert clock_to_dout(tmp_path, [1e-9, 3e-9, 7e-9], deck=deck) == pytest.approx(7, abs=0.2)
+    assert clock_to_dout(tmp_path, [1e-9, 7e-9, 3e-9], deck=deck) == pytest.approx(7, abs=0.2)
 
 
 def test_first_read_is_not_a_target(tmp_path):
@@ -100,7 +103,7 @@ def least_access(tmp_path, placements):
     """placements: (setup in s, clock-to-DOUT in ns) in the order the bench tries them."""
     lines = ["op", "let best_access = 1e9", "let best_as = 0", "let best_cq = 0"]
     for setup, t_cq in placements:
-        lines += [f"let probe = {setup:g}", f"let t_cq_ns = {t_cq:g}", make_benches.access_choice_block("probe")]
+        lines += [f"let probe = {setup:g}", f"let t_cq_ns = {t_cq:g}", control_block("access.sp", "LEAST ACCESS")]
     lines += ['echo "t_access_ns = $&best_access"', 'echo "t_as_ns = $&best_as"', 'echo "t_cq_ns = $&best_cq"']
     figures = run(tmp_path, "V1 a 0 1\nR1 a 0 1k", "\n".join(lines), ["t_access_ns", "t_as_ns", "t_cq_ns"])
     return figures["t_access_ns"], figures["t_as_ns"], figures["t_cq_ns"]
@@ -119,6 +122,6 @@ def test_least_access_of_a_twice_as_slow_latch(tmp_path):
 
 def test_least_access_without_a_clock_to_dout_fails(tmp_path):
     lines = ["op", "let best_access = 1e9", "let best_as = 0", "let best_cq = 0", "let probe = 2e-9",
-             make_benches.access_choice_block("probe"), 'echo "t_access_ns = $&best_access"']
+             control_block("access.sp", "LEAST ACCESS"), 'echo "t_access_ns = $&best_access"']
     with pytest.raises(SimulationFailed):
         run(tmp_path, "V1 a 0 1\nR1 a 0 1k", "\n".join(lines), ["t_access_ns"])

@@ -5,12 +5,11 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
-import make_benches  # noqa: E402
+from deck_blocks import control_block  # noqa: E402
 from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 NAMES = ["gain_low", "gain_normal", "gain_high"]
-
 
 
 def measure(tmp_path, amplifier):
@@ -19,7 +18,7 @@ Vinp inp 0 0.23
 Vinn inn 0 0.23
 {amplifier}
 .control
-{make_benches.gain_control()}
+{control_block("preamp_gain.sp", "GAIN AT THE THREE SENSE LEVELS")}
 .endc
 .end
 """

@@ -373,12 +373,24 @@ def test_ngspice_that_cannot_start_fails(tmp_path):
 
 # DECKS AND PARAMETER FILE
 def test_project_includes_give_way_to_the_signoff_cells():
-    deck = characterise.with_signoff_cells(characterise.benches.trip_deck("trip_normal"), "/h.spice", "/n.spice")
+    deck = characterise.with_signoff_cells(model_bench.TRIP_DECK.read_text(), "/h.spice", "/n.spice")
     lines = deck.split("\n")
     assert lines[0].startswith("efuse_read normal trip")
     assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
     assert not any(line.startswith(".include ../ip/") for line in lines)
     assert any("sky130_fd_sc_hd.spice" in line for line in lines)
+
+
+def test_search_range_is_the_normal_trip_decks():
+    assert model_bench.search_range() == (800, 5000)
+
+
+def test_search_range_of_a_deck_without_its_edges_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "trip_normal.sp"
+    deck.write_text("trip deck\n.control\nlet low = 800\nlet high = five\n.endc\n.end\n")
+    monkeypatch.setattr(model_bench, "TRIP_DECK", deck)
+    with pytest.raises(SimulationFailed):
+        model_bench.search_range()
 
 
 def test_deck_without_project_includes_is_refused():

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
-import make_benches  # noqa: E402
+from deck_blocks import control_block  # noqa: E402
 from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
@@ -18,7 +18,7 @@ def dout_pwl(levels):
     return "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in levels) + ")"
 
 
-def run_count(tmp_path, dout, expected, node="dout"):
+def run_count(tmp_path, dout, expected, node="dout", deck="read.sp"):
     deck = f"""read count test
 Vdout {node} 0 {dout}
 Rload {node} 0 1k
@@ -26,7 +26,10 @@ Rload {node} 0 1k
 .control
 tran 0.1n 500n
 let correct = 0
-{make_benches.sample_block(STROBES, expected)}
+let first_strobe = {STROBES[0]:g}
+let period = {PERIOD:g}
+compose expect values {" ".join(str(bit) for bit in expected)}
+{control_block(deck, "READ COUNT")}
 echo "correct_bits = $&correct"
 .endc
 .end
@@ -38,9 +41,13 @@ echo "correct_bits = $&correct"
 GOOD = [(0, 0), (105e-9, 0), (106e-9, 1.8), (205e-9, 1.8), (206e-9, 0), (305e-9, 0), (306e-9, 1.8), (500e-9, 1.8)]
 
 
-
 def test_every_read_right(tmp_path):
     assert run_count(tmp_path, dout_pwl(GOOD), [1, 0, 1, 1]) == 4
+
+
+def test_checkerboard_counts_as_the_read_deck(tmp_path):
+    assert control_block("checkerboard.sp", "READ COUNT") == control_block("read.sp", "READ COUNT")
+    assert run_count(tmp_path, dout_pwl(GOOD), [1, 1, 1, 1], deck="checkerboard.sp") == 3
 
 
 def test_one_wrong_bit(tmp_path):

@@ -5,14 +5,17 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
-import make_benches  # noqa: E402
+from deck_blocks import control_block  # noqa: E402
 from ngspice_run import run_ngspice  # noqa: E402
 from sizing.ngspice_output import SimulationFailed, parse_figures  # noqa: E402
 
 
-def search(tmp_path, dout, low=1600, high=10000, halvings=11, node="dout", before=""):
-    """A 1 mA source into rfuse; DOUT is the given B-source expression of v(fuse). before: control
-    lines ahead of the search."""
+TRIP_DECKS = ["trip_normal.sp", "trip_low.sp", "trip_high.sp"]
+
+
+def search(tmp_path, dout, low=1600, high=10000, halvings=11, node="dout", before="", deck="trip_high.sp"):
+    """The deck's search with a 1 mA source into rfuse; DOUT is the given B-source expression of
+    v(fuse). before: control lines ahead of the search."""
     deck = f"""trip search test
 Ifuse 0 fuse 1m
 Rfuse fuse 0 1000
@@ -20,7 +23,11 @@ Bdout {node} 0 V = {dout}
 .csparam supply=1.8
 .control
 {before}
-{make_benches.trip_search_block(low, high, halvings)}
+let low = {low}
+let high = {high}
+let halvings = {halvings}
+{control_block(deck, "TRIP SEARCH")}
+echo "trip_ohm = $&trip_ohm"
 .endc
 .end
 """
@@ -28,10 +35,16 @@ Bdout {node} 0 V = {dout}
     return parse_figures(log, ["trip_ohm"])["trip_ohm"], log
 
 
-def test_known_trip_within_one_step(tmp_path):
+@pytest.mark.parametrize("deck", TRIP_DECKS)
+def test_known_trip_within_one_step(tmp_path, deck):
     # blown above 3.4567 V at 1 mA: trip at 3456.7 Ohm; the step is 8400 / 2^11 = 4.1 Ohm
-    trip, _ = search(tmp_path, "v(fuse) > 3.4567 ? 1.8 : 0")
+    trip, _ = search(tmp_path, "v(fuse) > 3.4567 ? 1.8 : 0", deck=deck)
     assert trip == pytest.approx(3456.7, abs=4.2)
+
+
+def test_every_trip_deck_searches_alike():
+    searches = {deck: control_block(deck, "TRIP SEARCH") for deck in TRIP_DECKS}
+    assert len(set(searches.values())) == 1
 
 
 def test_trip_twice_as_high(tmp_path):

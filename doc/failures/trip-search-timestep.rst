@@ -16,7 +16,7 @@ level is about 0.4 V (the operating points of the other transients in the same r
 Tried first: ``.option method=gear`` on a scratch copy. Sample 26's trip moved from 3960 to 3969
 Ohm and sample 27 had not finished after 15 minutes, against about 15 s for the other samples.
 
-Fix: every trip deck (scripts/make_benches.py) and bench/first_read.sp carry ``.option
+Fix: every trip deck and bench/first_read.sp carry ``.option
 rshunt=1e13``, 10 TOhm from every node to ground, which gives the tail a DC level and carries under
 0.2 pA. A scratch copy of sample 27's deck with it gave 3952.25 Ohm, the figure the failed run had
 printed, and its tail sat at 0.48 V at every operating point. ``signoff sim signoff/efuse_read.toml

@@ -175,7 +175,7 @@ trip_normal, trip_low, trip_high, offset, preamp_gain, column_bbm, row_scan, mod
 the sequencer and its tester for row_scan's d_cosim. `make crossings` runs each
 short bench once at the crossing corners of crossings/efuse_read.toml. `make size` runs the sizer
 on the schematics and `make size-layout` draws, extracts and scores its best candidates again.
-`make generate` rewrites the generated netlist and decks, and `bash .ci/run` is the CI job.
+`make generate` rewrites the generated netlist and bench stimuli, and `bash .ci/run` is the CI job.
 `make plots` draws the datasheet plots in doc/plots from fresh runs on the extracted core (about
 8 CPU-minutes), with the access time taken from a named sign-off run's values.csv (ACCESS_VALUES,
 ACCESS_RUN), and `make noise`, which it runs first, gives the figures of the noise estimate.
@@ -186,8 +186,8 @@ ACCESS_RUN), and `make noise`, which it runs first, gives the figures of the noi
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top efuse_read.spice, which only wires them |
 | layout/ | the Magic scripts that draw bias_mirror, ref_select, preamp and sense_latch, one a block, and common.tcl, the procedures they share |
-| bench/ | ngspice decks, one a bench; offset.sp, column_bbm.sp, bias_mirror_alone.sp, ref_select_alone.sp and the datasheet decks preamp_transfer.sp, preamp_noise.sp and poly_noise.sp are hand-written, the rest are written by scripts/make_benches.py |
-| scripts/ | generators of bench/ and of ip/fuse_array.spice, the extraction's finger merge, and the plot scripts |
+| bench/ | hand-written ngspice decks, one a bench, and beside them the long stimuli that scripts/write_stimuli.py writes (address, margin and clock sequences and the 64 bench fuses, *_stimulus.inc) |
+| scripts/ | the writers of the bench stimuli and of ip/fuse_array.spice, the deck lines and measurement cutter shared by the model and the tests, the extraction's finger merge, and the plot scripts |
 | model/ | the real-number model, its characterisation from block simulations, its trip-search testbench and the model bench |
 | sizing/ | the sizer's schematic and layout stages, its scorer, the layout stage's configuration, and the results of their last runs |
 | signoff/ | the locked limits (copied unchanged), the read path's configuration (kind models), one analog configuration a drawn block, and pending |
