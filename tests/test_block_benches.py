@@ -108,3 +108,39 @@ def test_bias_mirror_without_its_clamp_node_fails(tmp_path):
         run(tmp_path, "bias_mirror_alone.sp",
             {"bias_mirror": bias_mirror(109, 91).replace("Vclamp vclamp VSS 1.1", "Vclamp other VSS 1.1"),
              "preamp": PREAMP}, ["i_snf_ua", "vclamp"])
+
+
+# FUSE_ARRAY LEAKAGE
+def fuse_array(leak_ohm):
+    """BL0 leaks to VSS through one resistor; the other pins only load the bench."""
+    ports = " ".join([f"BL{c}" for c in range(16)] + [f"WL{r}" for r in range(4)] + [f"FUSE{b}" for b in range(64)])
+    return f""".subckt fuse_array VSS {ports}
+Rleak BL0 VSS {leak_ohm}
+.ends"""
+
+
+def row_driver(selected):
+    """The selected word line at VDD, the others at VSS, each through 100 Ohm."""
+    lines = [".subckt row_driver VDD VSS A4 A5 EN WL0 WL1 WL2 WL3"]
+    for row in range(4):
+        lines.append(f"Rwl{row} WL{row} {'VDD' if row == selected else 'VSS'} 100")
+    return "\n".join(lines + [".ends"])
+
+
+def test_fuse_array_leakage_reads_the_bit_line_current(tmp_path):
+    figures = run(tmp_path, "fuse_array_leakage.sp", {"fuse_array": fuse_array(6e6), "row_driver": row_driver(0)},
+                  ["i_leak_ua"])
+    # 0.6 V over the 10 kOhm source impedance and the leak in series
+    assert figures["i_leak_ua"] == pytest.approx(0.6 / (6e6 + 1e4) * 1e6, rel=1e-3)
+
+
+def test_fuse_array_leakage_at_another_leak(tmp_path):
+    figures = run(tmp_path, "fuse_array_leakage.sp", {"fuse_array": fuse_array(2e8), "row_driver": row_driver(0)},
+                  ["i_leak_ua"])
+    assert figures["i_leak_ua"] == pytest.approx(0.6 / (2e8 + 1e4) * 1e6, rel=1e-3)
+
+
+def test_fuse_array_leakage_with_another_row_selected_fails(tmp_path):
+    with pytest.raises(SimulationFailed):
+        run(tmp_path, "fuse_array_leakage.sp", {"fuse_array": fuse_array(6e6), "row_driver": row_driver(1)},
+            ["i_leak_ua"])
