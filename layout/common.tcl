@@ -327,3 +327,49 @@ proc write_cell {cell} {
 proc env_or {name default} {
     return [expr {[info exists ::env($name)] ? $::env($name) : $default}]
 }
+
+# STATIC GATES OF THE LOGIC BLOCKS (row_driver, read_control)
+
+# One-finger MOS with its gate on x, the pad-side edge of its diffusion on edge and its gate pad
+# beyond that edge, up or down. Returns the x of its gate and strips and the y of its pad and of
+# both diffusion edges.
+proc gate_mos {model name x edge w l pads} {
+    if {[string match *pfet* $model]} {
+        lassign {0.5 0.32} inset reach
+    } else {
+        lassign {0.44 0.275} inset reach
+    }
+    set contacts [expr {$pads eq "up" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set box [device $model $name $x 0 [list w $w l $l nf 1 guard 0 full_metal 1 {*}$contacts] origin]
+    if {$pads eq "up"} {
+        set shift [expr {$edge - ([lindex $box 3] - $inset)}]
+        set sign 1
+    } else {
+        set shift [expr {$edge - ([lindex $box 1] + $inset)}]
+        set sign -1
+    }
+    select cell $name
+    if {$shift > 0} {
+        move n [snap_um $shift]um
+    } elseif {$shift < 0} {
+        move s [snap_um [expr {-$shift}]]um
+    }
+    select clear
+    set offset [expr {$l / 2.0 + 0.145}]
+    return [dict create gate $x left [expr {$x - $offset}] right [expr {$x + $offset}] \
+        pad [expr {$edge + $sign * $reach}] near $edge far [expr {$edge - $sign * $w}]]
+}
+
+# Tap line of one contact's width along y from x1 to x2 (type p or n), under a supply rail
+# that the caller draws in first metal. An n tap needs an n-well round it.
+proc tap_line {type x1 x2 y} {
+    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
+    set diffusion [expr {$type eq "n" ? "nsd" : "psd"}]
+    set_box $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    paint li
+    set_box [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    paint $contact
+    set_box $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    paint $diffusion
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+}
