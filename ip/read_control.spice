@@ -8,11 +8,9 @@ XRDENBP rden_b RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 p
 XRDENIN rden_i rden_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 5 to the ENB stage and the gating inputs
 XRDENIP rden_i rden_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; rise matched to the fall
 XENN EN rden_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; few pF of enable gates in a few ns
-XENP EN rden_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; rise matched to the fall
+XENP EN rden_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; rise matched to the fall, four 4 um fingers on their own diffusions to fit the row
 XENBN ENB rden_i VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; few pF of enable gates in a few ns
-XENBP ENB rden_i VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; rise matched to the fall
-Cwire_en EN VSS 20f ; estimated wire load
-Cwire_enb ENB VSS 20f ; estimated wire load
+XENBP ENB rden_i VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; rise matched to the fall, four 4 um fingers on their own diffusions to fit the row
 
 * MARGIN INVERTERS
 XMARGIN0BN margin0_b MARGIN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static input, no speed need
@@ -62,7 +60,6 @@ XCLKGN2 clkg_s1 rden_i VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 XCLKGP1 clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast strobe path
 XCLKGP2 clk_b rden_i VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast strobe path
 XCLKIN CLKI clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 70 fF latch clock under 200 ps
-XCLKIP CLKI clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; rise matched to the fall
-Cwire_clki CLKI VSS 20f ; estimated wire load
+XCLKIP CLKI clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; rise matched to the fall, three 4 um fingers on their own diffusions to fit the row
 
 .ends read_control

@@ -80,7 +80,10 @@ set y_top 52.0
 
 # ADDRESS INVERTERS, ABOVE THE ROWS
 # n devices of w=1 under p devices of w=4 in the address slice's own heights
-set track_ends {}
+foreach name {A4 A5 EN} {
+    set track_high($name) $y_top
+    set track_low($name) $y_top
+}
 foreach {bit col} [list 4 $col_a4 5 $col_a5] {
     set n [gate_mos $nfet XA${bit}BN $col [row_y 4 1.75] 1 0.15 up]
     set p [gate_mos $pfet XA${bit}BP $col [row_y 4 2.9] 4 0.25 down]
@@ -94,11 +97,9 @@ foreach {bit col} [list 4 $col_a4 5 $col_a5] {
         wire m2 0.3 [dict get $device right] [row_y 4 $u] $out [row_y 4 $u] over
         via via2 $out [row_y 4 $u]
     }
-    dict set track_ends a${bit}_b [row_y 4 4.9]
-    dict set track_ends a${bit}_b_top [row_y 4 4.9]
-    dict set track_ends A$bit $y_top
+    set track_high(a${bit}_b) [row_y 4 4.9]
+    set track_low(a${bit}_b) [row_y 4 4.9]
 }
-dict set track_ends EN $y_top
 
 # WORD-LINE SLICES
 # Each slice is a NAND3 of EN and the row's address polarities into an inverting driver. The
@@ -121,7 +122,7 @@ for {set row 0} {$row < 4} {incr row} {
         lappend pands $p
         set x [row_gate_join $n $p]
         row_jog $x [row_y $row $u_wl] $track($input)
-        dict set track_ends $input [expr {min([dict get $track_ends $input], [row_y $row $u_wl])}]
+        set track_low($input) [expr {min($track_low($input), [row_y $row $u_wl])}]
         row_to_rail $row $p left 11.0
         via via1 [dict get $p right] [row_y $row $u_plane]
     }
@@ -140,7 +141,7 @@ for {set row 0} {$row < 4} {incr row} {
     wire m2 0.3 $x_link [row_y $row $u_nlane] $x_link [row_y $row $u_plane] over
 
     # DRIVER
-    # The 20 um p device is five fingers of 4 um, the most that fits the 11 um row pitch.
+    # The 20 um p device is five fingers of 4 um, as wide as a finger can be at the 11 um pitch.
     set fingers {}
     for {set k 0} {$k < 5} {incr k} {
         set x [expr {$x_driver + $k * $finger_pitch}]
@@ -169,18 +170,18 @@ for {set row 0} {$row < 4} {incr row} {
 # ADDRESS TRACKS
 foreach name {A4 a4_b A5 a5_b EN} {
     set x $track($name)
-    set low [dict get $track_ends $name]
     if {$name in {A4 A5 EN}} {
-        rect m3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] $y_top
+        rect m3 [expr {$x - 0.15}] [expr {$track_low($name) - 0.15}] [expr {$x + 0.15}] $y_top
         pin $name m3 $x [expr {$y_top - 0.05}]
     } else {
-        wire m3 0.3 $x $low $x [dict get $track_ends ${name}_top] over
+        wire m3 0.3 $x $track_low($name) $x $track_high($name) over
     }
 }
 
 # RAILS, TAPS AND WELLS
 # VSS on y = 0, 22 and 44 and VDD on 11, 33 and the top edge. The edge rails lie inside the
-# block, so its lower-left corner is the origin.
+# block, so its lower-left corner is the origin. The top tap sits 0.05 um below its rail's
+# centre, so the n-well encloses it by 0.18 um inside the top edge.
 foreach {net y_rail y_tap} {VSS 0.25 0.25 VDD 11.0 11.0 VSS 22.0 22.0 VDD 33.0 33.0 VSS 44.0 44.0 VDD 51.75 51.7} {
     rect m1 0 [expr {$y_rail - 0.25}] $x_edge [expr {$y_rail + 0.25}]
     if {$net eq "VSS"} {
