@@ -39,7 +39,7 @@ check: test signoff
 
 # EACH BLOCK DRAWN BY ITS OWN SCRIPT IN layout/, THEN EXTRACTED BY signoff extract (ITS OWN CONFIGURATION)
 # WITH ITS FINGERS MERGED INTO MULTI-FINGER DEVICES, THE NETLISTS THAT signoff/efuse_read.toml SIMULATES
-DRAWN := bias_mirror ref_select preamp sense_latch
+DRAWN := bias_mirror ref_select preamp sense_latch column_mux
 layout:
 	for cell in $(DRAWN); do \
 	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl || exit 1; \

@@ -89,7 +89,6 @@ XPHI3IP pre_hi3 pre_hi3_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=
 * COMMON TG
 XTCN snf_mux VDD SNF VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the reference select TG
 XTCP snf_mux VSS SNF VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the reference select TG
-Cwire_snf_mux snf_mux VSS 20f ; estimated wire load
 
 * COLUMN 0
 XCOL0N1 col0_b pre_lo0 col0_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -98,13 +97,11 @@ XCOL0P1 col0_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL0P2 col0_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL0N sel0 col0_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL0P sel0 col0_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel0 sel0 VSS 10f ; estimated wire load
 XSELB0N sel0_b sel0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB0P sel0_b sel0 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD0 BL0 sel0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN0 BL0 sel0 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP0 BL0 sel0_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl0 BL0 VSS 30f ; estimated wire load
 
 * COLUMN 1
 XCOL1N1 col1_b pre_lo1 col1_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -113,13 +110,11 @@ XCOL1P1 col1_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL1P2 col1_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL1N sel1 col1_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL1P sel1 col1_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel1 sel1 VSS 10f ; estimated wire load
 XSELB1N sel1_b sel1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB1P sel1_b sel1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD1 BL1 sel1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN1 BL1 sel1 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP1 BL1 sel1_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl1 BL1 VSS 30f ; estimated wire load
 
 * COLUMN 2
 XCOL2N1 col2_b pre_lo2 col2_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -128,13 +123,11 @@ XCOL2P1 col2_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL2P2 col2_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL2N sel2 col2_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL2P sel2 col2_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel2 sel2 VSS 10f ; estimated wire load
 XSELB2N sel2_b sel2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB2P sel2_b sel2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD2 BL2 sel2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN2 BL2 sel2 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP2 BL2 sel2_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl2 BL2 VSS 30f ; estimated wire load
 
 * COLUMN 3
 XCOL3N1 col3_b pre_lo3 col3_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -143,13 +136,11 @@ XCOL3P1 col3_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL3P2 col3_b pre_hi0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL3N sel3 col3_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL3P sel3 col3_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel3 sel3 VSS 10f ; estimated wire load
 XSELB3N sel3_b sel3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB3P sel3_b sel3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD3 BL3 sel3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN3 BL3 sel3 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP3 BL3 sel3_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl3 BL3 VSS 30f ; estimated wire load
 
 * COLUMN 4
 XCOL4N1 col4_b pre_lo0 col4_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -158,13 +149,11 @@ XCOL4P1 col4_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL4P2 col4_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL4N sel4 col4_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL4P sel4 col4_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel4 sel4 VSS 10f ; estimated wire load
 XSELB4N sel4_b sel4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB4P sel4_b sel4 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD4 BL4 sel4_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN4 BL4 sel4 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP4 BL4 sel4_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl4 BL4 VSS 30f ; estimated wire load
 
 * COLUMN 5
 XCOL5N1 col5_b pre_lo1 col5_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -173,13 +162,11 @@ XCOL5P1 col5_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL5P2 col5_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL5N sel5 col5_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL5P sel5 col5_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel5 sel5 VSS 10f ; estimated wire load
 XSELB5N sel5_b sel5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB5P sel5_b sel5 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD5 BL5 sel5_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN5 BL5 sel5 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP5 BL5 sel5_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl5 BL5 VSS 30f ; estimated wire load
 
 * COLUMN 6
 XCOL6N1 col6_b pre_lo2 col6_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -188,13 +175,11 @@ XCOL6P1 col6_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL6P2 col6_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL6N sel6 col6_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL6P sel6 col6_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel6 sel6 VSS 10f ; estimated wire load
 XSELB6N sel6_b sel6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB6P sel6_b sel6 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD6 BL6 sel6_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN6 BL6 sel6 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP6 BL6 sel6_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl6 BL6 VSS 30f ; estimated wire load
 
 * COLUMN 7
 XCOL7N1 col7_b pre_lo3 col7_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -203,13 +188,11 @@ XCOL7P1 col7_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL7P2 col7_b pre_hi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL7N sel7 col7_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL7P sel7 col7_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel7 sel7 VSS 10f ; estimated wire load
 XSELB7N sel7_b sel7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB7P sel7_b sel7 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD7 BL7 sel7_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN7 BL7 sel7 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP7 BL7 sel7_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl7 BL7 VSS 30f ; estimated wire load
 
 * COLUMN 8
 XCOL8N1 col8_b pre_lo0 col8_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -218,13 +201,11 @@ XCOL8P1 col8_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL8P2 col8_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL8N sel8 col8_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL8P sel8 col8_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel8 sel8 VSS 10f ; estimated wire load
 XSELB8N sel8_b sel8 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB8P sel8_b sel8 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD8 BL8 sel8_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN8 BL8 sel8 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP8 BL8 sel8_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl8 BL8 VSS 30f ; estimated wire load
 
 * COLUMN 9
 XCOL9N1 col9_b pre_lo1 col9_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -233,13 +214,11 @@ XCOL9P1 col9_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 XCOL9P2 col9_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL9N sel9 col9_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL9P sel9 col9_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel9 sel9 VSS 10f ; estimated wire load
 XSELB9N sel9_b sel9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB9P sel9_b sel9 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD9 BL9 sel9_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN9 BL9 sel9 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP9 BL9 sel9_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl9 BL9 VSS 30f ; estimated wire load
 
 * COLUMN 10
 XCOL10N1 col10_b pre_lo2 col10_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -248,13 +227,11 @@ XCOL10P1 col10_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 XCOL10P2 col10_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL10N sel10 col10_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL10P sel10 col10_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel10 sel10 VSS 10f ; estimated wire load
 XSELB10N sel10_b sel10 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB10P sel10_b sel10 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD10 BL10 sel10_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN10 BL10 sel10 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP10 BL10 sel10_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl10 BL10 VSS 30f ; estimated wire load
 
 * COLUMN 11
 XCOL11N1 col11_b pre_lo3 col11_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -263,13 +240,11 @@ XCOL11P1 col11_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 XCOL11P2 col11_b pre_hi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL11N sel11 col11_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL11P sel11 col11_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel11 sel11 VSS 10f ; estimated wire load
 XSELB11N sel11_b sel11 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB11P sel11_b sel11 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD11 BL11 sel11_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN11 BL11 sel11 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP11 BL11 sel11_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl11 BL11 VSS 30f ; estimated wire load
 
 * COLUMN 12
 XCOL12N1 col12_b pre_lo0 col12_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -278,13 +253,11 @@ XCOL12P1 col12_b pre_lo0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 XCOL12P2 col12_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL12N sel12 col12_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL12P sel12 col12_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel12 sel12 VSS 10f ; estimated wire load
 XSELB12N sel12_b sel12 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB12P sel12_b sel12 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD12 BL12 sel12_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN12 BL12 sel12 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP12 BL12 sel12_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl12 BL12 VSS 30f ; estimated wire load
 
 * COLUMN 13
 XCOL13N1 col13_b pre_lo1 col13_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -293,13 +266,11 @@ XCOL13P1 col13_b pre_lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 XCOL13P2 col13_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL13N sel13 col13_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL13P sel13 col13_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel13 sel13 VSS 10f ; estimated wire load
 XSELB13N sel13_b sel13 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB13P sel13_b sel13 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD13 BL13 sel13_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN13 BL13 sel13 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP13 BL13 sel13_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl13 BL13 VSS 30f ; estimated wire load
 
 * COLUMN 14
 XCOL14N1 col14_b pre_lo2 col14_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -308,13 +279,11 @@ XCOL14P1 col14_b pre_lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 XCOL14P2 col14_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL14N sel14 col14_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL14P sel14 col14_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel14 sel14 VSS 10f ; estimated wire load
 XSELB14N sel14_b sel14 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB14P sel14_b sel14 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD14 BL14 sel14_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN14 BL14 sel14 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP14 BL14 sel14_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl14 BL14 VSS 30f ; estimated wire load
 
 * COLUMN 15
 XCOL15N1 col15_b pre_lo3 col15_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak stack, slow select
@@ -323,12 +292,10 @@ XCOL15P1 col15_b pre_lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 XCOL15P2 col15_b pre_hi3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong pull-up, fast deselect
 XSEL15N sel15 col15_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong fall, fast deselect
 XSEL15P sel15 col15_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak rise, slow select
-Cwire_sel15 sel15 VSS 10f ; estimated wire load
 XSELB15N sel15_b sel15 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak fall, PMOS closes late
 XSELB15P sel15_b sel15 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; strong rise, PMOS opens early
 XPD15 BL15 sel15_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, holds the unselected bit line at VSS
 XTN15 BL15 sel15 snf_mux VSS sky130_fd_pr__nfet_01v8 w=32 nf=4 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; matches the replica column TG
 XTP15 BL15 sel15_b snf_mux VDD sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; matches the replica column TG
-Cwire_bl15 BL15 VSS 30f ; estimated wire load
 
 .ends column_mux

@@ -6,7 +6,7 @@ import pya
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LAYERS = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-BLOCKS = ["bias_mirror", "ref_select", "preamp", "sense_latch"]
+BLOCKS = ["bias_mirror", "ref_select", "preamp", "sense_latch", "column_mux"]
 
 for block in BLOCKS:
     gds = ROOT / "build" / "layout" / f"{block}.gds"

@@ -108,3 +108,64 @@ def test_bias_mirror_without_its_clamp_node_fails(tmp_path):
         run(tmp_path, "bias_mirror_alone.sp",
             {"bias_mirror": bias_mirror(109, 91).replace("Vclamp vclamp VSS 1.1", "Vclamp other VSS 1.1"),
              "preamp": PREAMP}, ["i_snf_ua", "vclamp"])
+
+
+# COLUMN_MUX ON-RESISTANCE
+def column_mux(r_path, column=0):
+    """SNF to one bit line through a plain resistor, every other bit line open."""
+    bit_lines = " ".join(f"BL{c}" for c in range(16))
+    return f""".subckt column_mux VDD VSS A0 A1 A2 A3 EN SNF {bit_lines}
+Rpath SNF BL{column} {r_path}
+Rfloor SNF VSS 1e12
+.ends"""
+
+
+def fuse_array(r_access):
+    bit_lines = " ".join(f"BL{c}" for c in range(16))
+    fuses = " ".join(f"FUSE{k}" for k in range(64))
+    lines = [f".subckt fuse_array VSS {bit_lines} WL0 WL1 WL2 WL3 {fuses}"]
+    lines += [f"Racc{c} BL{c} FUSE{c} {r_access}" for c in range(16)]
+    return "\n".join(lines + [".ends"])
+
+
+def replica(r_path, r_access, r_tap, node="nom_2"):
+    """The 2 kOhm tap's path as resistors, with the inner nodes that the bench probes."""
+    return f""".subckt ref_select VDD VSS SNR SEL_LO SEL_NOM SEL_HI
+Rpath SNR {node} {r_path}
+Racc {node} nom_3 {r_access}
+Rtap nom_3 VSS {r_tap}
+.ends"""
+
+
+def ron(tmp_path, mux, reference, names=("r_mux_ohm", "r_rep_ohm", "ron_error_pct")):
+    return run(tmp_path, "column_mux_ron.sp",
+               {"column_mux": mux, "fuse_array": fuse_array(5), "ref_select": reference,
+                "bias_mirror": BIAS_IDLE, "preamp": PREAMP}, list(names))
+
+
+def test_column_mux_ron_error_of_either_sign(tmp_path):
+    figures = ron(tmp_path, column_mux(61.2), replica(60, 5, 2000))
+    assert figures["r_mux_ohm"] == pytest.approx(61.2, rel=1e-4)
+    assert figures["r_rep_ohm"] == pytest.approx(60, rel=1e-4)
+    assert figures["ron_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    figures = ron(tmp_path, column_mux(58.8), replica(60, 5, 2000))
+    assert figures["ron_error_pct"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_column_mux_ron_bit_line_at_the_tap_level(tmp_path):
+    figures = ron(tmp_path, column_mux(40), replica(70, 5, 2500), ["r_tap_ohm", "v_bl", "v_nom_2"])
+    assert figures["r_tap_ohm"] == pytest.approx(2500, rel=1e-4)
+    # 100 uA less what the source's own 1 MOhm takes at SNF
+    current = 100e-6 / (1 + (40 + 2505) / 1e6)
+    assert figures["v_bl"] == pytest.approx(current * 2505, rel=1e-4)
+    assert figures["v_bl"] == pytest.approx(figures["v_nom_2"], rel=1e-4)
+
+
+def test_column_mux_ron_on_another_column_reads_far_off(tmp_path):
+    figures = ron(tmp_path, column_mux(60, column=1), replica(60, 5, 2000))
+    assert abs(figures["ron_error_pct"]) > 100
+
+
+def test_column_mux_ron_without_the_replica_node_fails(tmp_path):
+    with pytest.raises(SimulationFailed):
+        ron(tmp_path, column_mux(60), replica(60, 5, 2000, node="other"))
