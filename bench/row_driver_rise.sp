@@ -104,11 +104,6 @@ Rfuse60 FUSE60 0 200
 Rfuse61 FUSE61 0 200
 Rfuse62 FUSE62 0 200
 Rfuse63 FUSE63 0 200
-* Word-line wire across the array, an estimate until the drawn array's extraction replaces it
-Cwl0 WL0 0 40f
-Cwl1 WL1 0 40f
-Cwl2 WL2 0 40f
-Cwl3 WL3 0 40f
 
 .save v(wl0) v(wl1) v(wl2) v(wl3)
 .csparam supply={vdd}
