@@ -38,7 +38,8 @@ test:
 check: test signoff
 
 # EACH BLOCK DRAWN BY ITS OWN SCRIPT IN layout/, THEN EXTRACTED BY signoff extract (ITS OWN CONFIGURATION)
-# WITH ITS FINGERS MERGED INTO MULTI-FINGER DEVICES, THE NETLISTS THAT signoff/efuse_read.toml SIMULATES
+# WITH ITS FINGERS MERGED INTO MULTI-FINGER DEVICES, THE NETLISTS THAT signoff/efuse_read.toml SIMULATES;
+# THEN THE WHOLE MACRO AND ITS LEF FROM THE LEAF LAYOUTS (signoff/efuse_macro.toml)
 DRAWN := bias_mirror ref_select preamp sense_latch fuse_array row_driver read_control column_mux
 layout:
 	for cell in $(DRAWN); do \
@@ -48,6 +49,9 @@ layout:
 	  signoff extract signoff/$$cell.toml $$cell --out build/extract_log/$$cell --to build/extracted || exit 1; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	rm -f build/layout/efuse_read.gds build/layout/efuse_read.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/efuse_read.tcl
+	test -s build/layout/efuse_read.gds && test -s build/layout/efuse_read.lef
 
 # SEQUENCER AND TESTER PROGRAM FOR THE TRANSISTOR ROW SCAN, LOADED BY d_cosim
 rtl:

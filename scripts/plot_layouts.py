@@ -7,7 +7,7 @@ import pya
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LAYERS = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 BLOCKS = ["bias_mirror", "ref_select", "preamp", "sense_latch", "fuse_array", "row_driver", "read_control",
-          "column_mux"]
+          "column_mux", "efuse_read"]
 
 for block in BLOCKS:
     gds = ROOT / "build" / "layout" / f"{block}.gds"
