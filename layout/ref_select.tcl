@@ -2,9 +2,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Switch of nf fingers of 8 um with its own guard ring, centred on (x, y). At l = 0.15 the kit
 # alternates the gate contacts between the ends, so both pad rows are joined by first metal
-# round the left side. Even strips go to the gap on the left on a second metal strap above
-# the centre, odd strips to the gap on the right on one below it. Returns the pad offset.
-proc ref_select_switch {model name x y nf gap_left gap_right} {
+# round the left side. Returns the pad offset.
+proc ref_select_switch {model name x y nf} {
     set pitch 0.48
     if {[string match *pfet* $model]} {
         set pad 4.32
@@ -29,8 +28,14 @@ proc ref_select_switch {model name x y nf gap_left gap_right} {
         rect m1 [expr {$side - 0.1}] [expr {$level - 0.115}] [lindex $ends $row] [expr {$level + 0.115}]
     }
     rect m1 [expr {$side - 0.1}] [expr {$y - $pad - 0.115}] [expr {$side + 0.1}] [expr {$y + $pad + 0.115}]
+    return $pad
+}
 
-    # source and drain straps
+# PMOS strips: even strips to the gap on the left on a second metal strap above the centre,
+# odd strips to the gap on the right on one below it
+proc ref_select_straps {x y nf gap_left gap_right} {
+    set pitch 0.48
+    set first [expr {$x - $nf * $pitch / 2.0}]
     set high [expr {$y + 1.5}]
     set low [expr {$y - 1.5}]
     for {set strip 0} {$strip <= $nf} {incr strip} {
@@ -38,7 +43,37 @@ proc ref_select_switch {model name x y nf gap_left gap_right} {
     }
     wire m2 0.3 $gap_left $high [expr {$first + $nf * $pitch}] $high
     wire m2 0.3 [expr {$first + $pitch}] $low $gap_right $low
-    return $pad
+}
+
+# NMOS strips: a column of via1 cuts on every strip, the even strips' columns in one half of
+# the device (top or bottom) and the odd strips' in the other, under the plates of their nets.
+# The columns are those of the column mux's common TG, so both branches see the same strips.
+proc ref_select_columns {x y nf even_half} {
+    set pitch 0.48
+    set first [expr {$x - $nf * $pitch / 2.0}]
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set half [expr {$strip % 2 == 0 ? $even_half : ($even_half eq "top" ? "bottom" : "top")}]
+        set sign [expr {$half eq "top" ? 1 : -1}]
+        set strip_x [expr {$first + $strip * $pitch}]
+        set near [expr {$y + $sign * 0.8}]
+        set far [expr {$y + $sign * 3.5}]
+        rect via1 [expr {$strip_x - 0.13}] $near [expr {$strip_x + 0.13}] $far
+        rect m1 [expr {$strip_x - 0.13}] [expr {min($near, $far) - 0.06}] \
+            [expr {$strip_x + 0.13}] [expr {max($near, $far) + 0.06}]
+    }
+}
+
+# Via area (an array of cuts) with both metals run 0.06 um past it on every side
+proc via_area {kind x1 y1 x2 y2} {
+    switch $kind {
+        via1 {set metals {m1 m2}}
+        via2 {set metals {m2 m3}}
+    }
+    rect $kind $x1 $y1 $x2 $y2
+    foreach layer $metals {
+        rect $layer [expr {min($x1, $x2) - 0.06}] [expr {min($y1, $y2) - 0.06}] \
+            [expr {max($x1, $x2) + 0.06}] [expr {max($y1, $y2) + 0.06}]
+    }
 }
 
 load ref_select
@@ -64,7 +99,16 @@ set y_ns [expr {$vss_rail + 1.035}]       ;# w 0.5 nfet centre
 set vdd_rail 36.33
 set y_p [expr {$vdd_rail - 4.83}]         ;# 8 um pfet centre
 set y_ps [expr {$vdd_rail - 1.58}]        ;# w 1.5 pfet centre
+set top_near [expr {$y_n + 0.6}]          ;# NMOS plates
+set top_far [expr {$y_n + 3.7}]
+set bottom_near [expr {$y_n - 0.6}]
+set bottom_far [expr {$y_n - 3.7}]
 set track_snr 18.6
+set snr_bottom 12.8                       ;# SNR bus on m3
+set snr_top 17.6
+set y_r -18.5
+set run_bottom [expr {$y_r + 10.2}]       ;# tap_3 runs on m3 to the resistors
+set run_top [expr {$y_r + 14.2}]
 set track_pitch 0.8
 set track_vddg [expr {$track_snr + 4 * $track_pitch}]
 set track_vssg [expr {$track_snr + 5 * $track_pitch}]
@@ -78,7 +122,7 @@ set pfet sky130_fd_pr__pfet_01v8
 
 # SWITCH AND INVERTER DEVICES
 # Columns of a tap: select TG, column TG, access NMOS, select inverter.
-# Gaps between columns carry the chain nodes on m1.
+# The chain nodes cross the gaps between columns on m2 at the NMOS and go up to the PMOS on m1.
 foreach tap $taps select $selects index {0 1 2} {
     set x0 [expr {$x_first + $index * $group}]
     set column {}
@@ -94,30 +138,46 @@ foreach tap $taps select $selects index {0 1 2} {
     set track_selb [expr {$track_snr + (6 + $index) * $track_pitch}]
     set name [string toupper $tap]
 
-    set pad_n [ref_select_switch $nfet XTS${name}N $x_ts $y_n 4 [lindex $gap 0] [lindex $gap 1]]
-    ref_select_switch $nfet XTC${name}N $x_tc $y_n 4 [lindex $gap 1] [lindex $gap 2]
-    ref_select_switch $nfet XACC$name $x_acc $y_n 4 [lindex $gap 2] [lindex $gap 3]
-    set pad_p [ref_select_switch $pfet XTS${name}P $x_ts $y_p 2 [lindex $gap 0] [lindex $gap 1]]
-    ref_select_switch $pfet XTC${name}P $x_tc $y_p 2 [lindex $gap 1] [lindex $gap 2]
+    set pad_n [ref_select_switch $nfet XTS${name}N $x_ts $y_n 4]
+    ref_select_switch $nfet XTC${name}N $x_tc $y_n 4
+    ref_select_switch $nfet XACC$name $x_acc $y_n 4
+    set pad_p [ref_select_switch $pfet XTS${name}P $x_ts $y_p 2]
+    ref_select_switch $pfet XTC${name}P $x_tc $y_p 2
+    ref_select_straps $x_ts $y_p 2 [lindex $gap 0] [lindex $gap 1]
+    ref_select_straps $x_tc $y_p 2 [lindex $gap 1] [lindex $gap 2]
     device $nfet XSEL${name}BN $x_inv $y_ns $inverter_n origin
     device $pfet XSEL${name}BP $x_inv $y_ps $inverter_p origin
 
-    # SNR, tap_1 and tap_2 join the nfet and pfet rows
-    foreach k {0 1 2} {
-        set bottom [expr {$k == 0 ? $y_n + 1.5 : $y_n - 1.5}]
-        set top [expr {$k == 2 ? $y_p - 1.5 : $y_p + 1.5}]
-        wire m1 0.3 [lindex $gap $k] [expr {$bottom - 0.15}] [lindex $gap $k] [expr {$top + 0.15}]
-        via via1 [lindex $gap $k] $bottom
-        via via1 [lindex $gap $k] $top
-        if {$k == 1} {
-            via via1 [lindex $gap $k] [expr {$y_n + 1.5}]
-            via via1 [lindex $gap $k] [expr {$y_p - 1.5}]
-        }
-        if {$k == 2} {
-            via via1 [lindex $gap $k] [expr {$y_n + 1.5}]
-        }
+    # NMOS chain on second metal plates, alternately over the top and bottom halves, so that
+    # each series node crosses its gap as one plate without vias
+    ref_select_columns $x_ts $y_n 4 top
+    ref_select_columns $x_tc $y_n 4 bottom
+    ref_select_columns $x_acc $y_n 4 top
+    rect m2 [expr {$x_ts - 2.5}] $top_near [expr {$x_ts + 1.14}] $top_far
+    rect m2 [expr {$x_ts - 0.66}] $bottom_far [expr {$x_tc + 1.14}] $bottom_near
+    rect m2 [expr {$x_tc - 0.66}] $top_near [expr {$x_acc + 1.14}] $top_far
+    rect m2 [expr {$x_acc - 0.66}] $bottom_far [expr {$x_acc + 3.0}] $bottom_near
+
+    # SNR from its bus (m3) onto the select TG's plate
+    via_area via2 [expr {$x_ts - 2.4}] [expr {$top_near + 0.1}] \
+        [expr {$x_ts + 1.08}] [expr {$top_far - 0.1}]
+    rect m3 [expr {$x_ts - 2.5}] [expr {$top_near - 0.05}] [expr {$x_ts + 1.2}] $snr_bottom
+
+    # tap_3 down to the resistor array on m3
+    via_area via2 [expr {$x_acc - 0.6}] [expr {$bottom_far + 0.1}] \
+        [expr {$x_acc + 2.94}] [expr {$bottom_near - 0.1}]
+    rect m3 [expr {$x_acc - 0.66}] $run_bottom [expr {$x_acc + 3.0}] [expr {$bottom_near + 0.04}]
+    set drop($tap) [list [expr {$x_acc - 0.66}] [expr {$x_acc + 3.0}]]
+
+    # PMOS of the select and column TGs joined on m1 in the gaps (SNR, tap_1, tap_2)
+    foreach k {0 1 2} bottom [list [expr {$y_n + 1.5}] [expr {$y_n - 1.5}] [expr {$y_n + 1.5}]] \
+            top [list [expr {$y_p + 1.5}] [expr {$y_p + 1.5}] [expr {$y_p - 1.5}]] {
+        set x [lindex $gap $k]
+        wire m1 0.3 $x [expr {$bottom - 0.15}] $x [expr {$top + 0.15}]
+        via via1 $x $bottom
+        via via1 $x $top
     }
-    via via1 [lindex $gap 0] $track_snr
+    via via1 [lindex $gap 1] [expr {$y_p - 1.5}]
 
     # inverter supplies and output
     wire m1 0.3 [lindex $gap 3] $y_ns [expr {$x_inv - 0.105}] $y_ns
@@ -151,10 +211,6 @@ foreach tap $taps select $selects index {0 1 2} {
     # The unused inverter gate pads are widened to the m1 minimum area.
     rect m1 [expr {$x_inv - 0.2}] [expr {$y_ns - 0.64}] [expr {$x_inv + 0.2}] [expr {$y_ns - 0.41}]
     rect m1 [expr {$x_inv - 0.2}] [expr {$y_ps + 0.955}] [expr {$x_inv + 0.2}] [expr {$y_ps + 1.185}]
-
-    # tap_3 drops to the resistor array on m3
-    set drop($tap) [lindex $gap 3]
-    via via2 [lindex $gap 3] [expr {$y_n - 1.5}]
 }
 
 # SUPPLIES AND SHARED TRACKS
@@ -166,12 +222,21 @@ wire m2 0.3 $x_vdd_tie $track_vddg [expr {$x_first + 2 * $group + 2 * $pitch}] $
 wire m1 0.3 $x_vss_tie $vss_rail $x_vss_tie $track_vssg
 via via1 $x_vss_tie $track_vssg
 wire m2 0.3 [expr {$x_first + $pitch}] $track_vssg $x_vss_tie $track_vssg
-wire m2 0.3 [expr {$x_first - 0.5 * $pitch}] $track_snr \
-    [expr {$x_first + 2 * $group - 0.5 * $pitch}] $track_snr
 rect nwell [expr {$x_first - 1.6}] [expr {$y_p - 5.5}] [expr {$x_last + 1.6}] [expr {$vdd_rail + 0.6}]
 pin VDD m1 [expr {$x_first + 1.5 * $pitch}] $vdd_rail
 pin VSS m1 [expr {$x_first + 1.5 * $pitch}] $vss_rail
-pin SNR m2 [expr {$x_first + $group}] $track_snr
+
+# SNR bus over the three select TGs, its pin on a second metal pad. The pad's via arrays stand
+# clear of the label, which Magic would otherwise move up to the third metal.
+set x_snr [expr {$x_first + $group}]
+rect m3 [expr {$x_first - 2.5}] $snr_bottom [expr {$x_first + 2 * $group + 1.2}] $snr_top
+rect m2 [expr {$x_snr - 1.6}] [expr {$track_snr - 1.2}] [expr {$x_snr + 1.6}] [expr {$track_snr + 1.0}]
+foreach side {-1 1} {
+    via_area via2 [expr {$x_snr + $side * 0.25}] [expr {$track_snr - 1.1}] \
+        [expr {$x_snr + $side * 1.5}] [expr {$track_snr + 0.9}]
+}
+rect m3 [expr {$x_snr - 1.6}] $snr_top [expr {$x_snr + 1.6}] [expr {$track_snr + 1.0}]
+pin SNR m2 $x_snr $track_snr
 
 # RESISTOR ARRAY
 # Common centroid: every tap is symmetric about the array centre, with a
@@ -181,7 +246,6 @@ set spacing 0.8
 set ring_left -2.5
 set ring_right [expr {$x_vss_tie + 2.0}]
 set array_centre [expr {($ring_left + $ring_right) / 2.0}]
-set y_r -18.5
 array set chain {H {} N {} L {} D {}}
 set units {}
 foreach kind $order index [lsearch -all $order *] {
@@ -203,24 +267,26 @@ set top_pad [expr {$y_r + 11.5}]
 set bottom_pad [expr {$y_r - 11.5}]
 set track(A) [expr {$y_r + 12.9}]
 set track(B) [expr {$y_r + 13.7}]
-set track(lo) [expr {$y_r + 14.5}]
-set track(nom) [expr {$y_r + 15.3}]
-set track(hi) [expr {$y_r + 16.1}]
 set track(C) [expr {$y_r - 12.9}]
 set track(D) [expr {$y_r - 13.7}]
 set track(E) [expr {$y_r - 14.5}]
 
-# Chains start at the first segment's top end, alternate bottom and top
-# links, and end at the last segment's top end on the VSS ring.
+# Each chain starts at the top end of the segment nearest its access NMOS, alternates bottom
+# and top links, and ends at the other end segment's top on the VSS ring. The H and N chains
+# start from their right-hand end; a chain of an even count keeps its links either way round.
 foreach kind {H N L} tap {hi nom lo} top_track {A B A} bottom_track {C D E} {
-    set members $chain($kind)
+    set members [expr {$kind eq "L" ? $chain($kind) : [lreverse $chain($kind)]}]
     set count [llength $members]
+
+    # tap_3 onto the first segment's top pad through stacked via arrays
     set first [lindex $seg_x [lindex $members 0]]
-    wire m1 0.5 $first $top_pad $first $track($tap)
-    via via1 $first $track($tap)
-    wire m2 0.3 $first $track($tap) $drop($tap) $track($tap)
-    via via2 $drop($tap) $track($tap)
-    wire m3 0.4 $drop($tap) $track($tap) $drop($tap) [expr {$y_n - 1.5}]
+    set reach [expr {($kind eq "L" ? 2.0 : 1.0) - 0.2}]
+    via_area via1 [expr {$first - $reach}] [expr {$y_r + 10.45}] [expr {$first + $reach}] [expr {$y_r + 12.0}]
+    via_area via2 [expr {$first - $reach}] [expr {$y_r + 10.45}] [expr {$first + $reach}] [expr {$y_r + 12.0}]
+    lassign $drop($tap) drop_left drop_right
+    rect m3 [expr {min($drop_left, $first - $reach - 0.06)}] $run_bottom \
+        [expr {max($drop_right, $first + $reach + 0.06)}] $run_top
+
     for {set k 0} {$k < $count - 1} {incr k} {
         set xa [lindex $seg_x [lindex $members $k]]
         set xb [lindex $seg_x [lindex $members [expr {$k + 1}]]]
