@@ -344,3 +344,43 @@ included. The table has the same columns as the one above.
        and the sources are mirror fingers. bias_mirror passes DRC and LVS, with i_snf 108.565 uA at
        tt before and after (extracted) and its area from 15483 to 21622 um2.
      - datasheet; signoff/bias_mirror.toml
+
+The drawn macro
+---------------
+
+The periphery and the macro's top level were read against the plan's layout budgets. The two
+read branches' wiring was worked out by hand from the drawn layouts, because signoff extracts
+capacitance only, and checked against Magic's resistance extraction of ref_select.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - ref_select's reference branch had 77.0, 75.0 and 92.0 Ohm of wiring from SNR to its taps
+       (single via1 cuts, 0.3 um straps), against 5.0 to 5.5 Ohm in the fuse branch: the normal
+       trip about 3.5% high in silicon, unseen by the capacitance extraction.
+     - misses the 5 Ohm wiring budget
+     - Via columns on every strip, plate nodes and third metal runs: 3.94 to 4.09 Ohm with the
+       macro's routes; the branches differ by 1.8 to 2.6 Ohm (failure note on the replica wiring).
+     - wiring resistance note, a hand calculation checked against Magic's resistance extraction
+   * - M2
+     - The ends of every poly segment (licon rows, plain poly beyond the body) and the links
+       between segments add about 34% to every reference tap: 2802.7 Ohm for the 2 kOhm tap at tt
+       on the resistance extraction. bias_mirror's Rclamp and Rspl are built alike.
+     - every trip and the clamp ceiling a third high in silicon
+     - Not mended yet: unit segments whose body and ends give the unit's value, with the
+       margin-high centring and the clamp ceiling centred again (failure note on the reference
+       taps).
+     - r_nom_drawn in signoff/ref_select_drawn.toml, listed in signoff/pending
+   * - M3
+     - SNF and SNR between the blocks: unequal routes would add their difference to the trip.
+     - a trip error unseen by the capacitance extraction
+     - One layer, width, length and count of cuts (metal4, 2 um, 119.36 um, 10 via3 cuts at each
+       end); 0.04 Ohm apart by hand.
+     - wiring resistance note; efuse_macro's LVS and its read on the whole extraction

@@ -213,5 +213,39 @@ Ohm a cut over them. The resistors are unchanged, and the taps are not yet sized
 Routes between the blocks
 -------------------------
 
-The routes between the blocks are matched, and their resistance computed, with the macro's top
-level.
+The macro's top level (layout/efuse_read.tcl) adds three parts to the branches. The figures are
+hand calculations from the drawn top level and the cut counts of its GDS (``make layout`` of the
+design with the macro drawn).
+
+- SNF and SNR run on metal4, 2 um wide and 119.36 um long each along their centre lines, with a
+  row of 10 via3 cuts where each leaves its block and a column of 10 via3 cuts on its clamp's pin.
+  SNF drops straight from the column mux's SNF pin to the SNF clamp. SNR leaves ref_select's third
+  metal SNR bus, turns twice and drops to the SNR clamp. Each route has 2.81 Ohm of metal4 and
+  0.68 Ohm of cuts. The two bends of SNR take about 0.04 Ohm off it, so the pair differs by 0.04
+  Ohm.
+- SNR lands on ref_select's bus 11.7 um right of the pin pad, so the pad's via2 arrays (0.11 Ohm)
+  leave the reference branch and the bus carries the current 32.7, 11.7 and 9.3 um (4.8 um of
+  third metal) to the lo, nom and hi select TGs. The reference branch then has 3.98, 4.09 and
+  3.94 Ohm.
+- Each bit line crosses the 3 um gap from the column mux to the array on second metal 4 um wide
+  (0.09 Ohm), and each fuse track runs on 20 um further to the macro's top edge (0.82 Ohm), so
+  the fuse branch has 5.87 (row 3) to 6.45 Ohm (row 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch, from the clamp's pin
+     - Route (Ohm)
+     - Block wiring (Ohm)
+     - Total (Ohm)
+   * - fuse, row 0 to row 3
+     - 3.49
+     - 6.45 to 5.87
+     - 9.94 to 9.36
+   * - reference, lo, nom and hi
+     - 3.45
+     - 3.98, 4.09, 3.94
+     - 7.43, 7.54, 7.39
+
+The fuse branch has 1.8 to 2.6 Ohm more wiring than the reference branch, within the 5 Ohm
+allowed, which moves the normal trip by at most 0.13%.

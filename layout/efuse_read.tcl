@@ -178,13 +178,14 @@ foreach {name x} {RDEN 1.2 CLK 17.8 MARGIN0 26.4 MARGIN1 29.2} {
 # SENSE NODES
 # SNF from the column mux and SNR from ref_select reach the clamps on routes of one layer
 # (metal4, 2 um), one length and one count of cuts at each end, so their series resistance
-# cancels. SNF drops straight down; SNR leaves its pin downwards, turns left to its clamp and
-# drops, with its pin's place on the ref_select track chosen for the same length.
+# cancels. SNF drops straight down from the mux's SNF pin; SNR leaves ref_select's third metal
+# SNR bus downwards, turns left to its clamp and drops, with its place on the bus chosen for the
+# same length.
 set clamp_y [expr {$bias_y - 30.0}]
 set snf_x [expr {$bias_x - 30.0}]
 set snr_x [expr {$bias_x + 30.0}]
 set snf_top [expr {$mux_y + 4.0}]
-set snr_pin_y [expr {$ref_y + 18.6}]
+set snr_pin_y [expr {$ref_y + 15.2}]
 set snr_turn [expr {$snr_pin_y - 6.0}]
 set route_length [expr {$snf_top - $clamp_y}]
 set snr_pin_x [expr {$snr_x + $route_length - ($snr_pin_y - $clamp_y)}]
@@ -198,8 +199,6 @@ proc cut_row {kind x y} {
 cut_column via3 $snf_x $clamp_y
 cut_column via3 $snr_x $clamp_y
 cut_row via3 $snf_x $snf_top
-set_box [expr {$snr_pin_x - 2.0}] [expr {$snr_pin_y - 0.14}] [expr {$snr_pin_x + 2.0}] [expr {$snr_pin_y + 0.14}]
-sky130::via2_draw
 cut_row via3 $snr_pin_x $snr_pin_y
 wire m4 2.0 $snf_x $snf_top $snf_x $clamp_y over
 wire m4 2.0 $snr_pin_x $snr_pin_y $snr_pin_x $snr_turn over
@@ -314,8 +313,8 @@ pin IBIAS m4 [expr {$bias_x - 12.0}] 0.1
 pin VSS m5 0.5 [expr {$height / 2.0}]
 port use ground
 set y [expr {$height / 2.0}]
-stack 4 5 $vdd_left $y
-wire m4 1.0 0 $y $vdd_left $y
+via_box via4 [expr {$vdd_left - 0.59}] [expr {$y - 1.3}] [expr {$vdd_left + 0.59}] [expr {$y + 1.3}]
+wire m4 3.0 0 $y $vdd_left $y
 pin VDD m4 0.1 $y
 port use power
 
