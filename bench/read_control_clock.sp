@@ -19,7 +19,7 @@ Rmargin1 drive_margin1 MARGIN1 500
 Xdut VDD 0 RDEN CLK MARGIN0 MARGIN1 EN ENB CLKI SEL_LO SEL_NOM SEL_HI read_control
 
 * SENSE LATCH AS THE LOAD
-* Route from the control block to the latch, an estimate until the top level is drawn
+* Route from the control block to the latch, 15.4 fF in the whole macro's extraction, taken as 20 fF
 Cclki_route CLKI 0 20f
 * Latch inputs near the preamp's output level, 10 mV apart, through a preamp output's impedance
 Vinp drive_inp 0 0.45

@@ -10,14 +10,14 @@ mode, driven by the production tester through MARGIN, moves the trip from 2 kOhm
 before it fails in the field. A scan sequencer in SystemVerilog reads all 64 bits at one margin
 setting against an expected map and returns a pass flag and the first failing address.
 
-Unless it says otherwise, every figure here comes from the read path with its core (bias_mirror,
-ref_select, preamp, sense_latch) drawn in Magic and simulated from its extraction, and with the
-other blocks (read_control, row_driver, column_mux, fuse_array) from their schematics. Each figure
-names the run that made it. "CI run" means ``bash .ci/run`` in a fresh clone with an empty HOME.
-The table of rows comes from the CI run of commit 5387869, the design with the margin-high
-centring; other figures that name the CI run of commit 8c05116 are of the same design, whose trip
-decks had no shunt to ground yet (What is unmet). Figures that name the CI run of commit 942a892 predate that change and were not taken
-again; the read timing below is among them.
+The whole macro is drawn in Magic. Unless it says otherwise, a figure here comes from the read
+path with all eight blocks simulated from their extractions (capacitance only), as in the CI run
+of commit 283cabc, from which the table of rows comes. Each figure names the run that made it.
+"CI run" means ``bash .ci/run`` in a fresh clone with an empty HOME. Figures that name the CI runs
+of commits 5387869 and 8c05116 are of the same circuit with only the core (bias_mirror,
+ref_select, preamp, sense_latch) drawn and the periphery from its schematics, and those of commit
+942a892 predate the margin-high centring; they were not taken again, and the read timing below is
+among them. No figure includes the ends of the poly resistors (What is unmet).
 
 Pins
 ----
@@ -158,10 +158,11 @@ The access time is the least address-to-valid-DOUT time over the clock placement
 and t_CQ are those of that placement. The t_AS and t_CQ limits come from different corners of the
 same run, the 10.4 ns setup from ss_cold and the 7.5 ns clock-to-DOUT from another corner, so their
 sum of 17.9 ns is longer than any corner's access time. Every 10 MHz bench changes the address
-35 ns before the rising edge and reads every setting correctly. With 8 uA out of IBIAS at ss_cold
-the access time is 16.2 ns and the wake-up 795 ns (``signoff sim`` of access, extracted core of
-the design of commit 8c05116; the rows access_time_low_bias and wake_up_low_bias). The access bench
-was not run again at the crossings for this design.
+35 ns before the rising edge and reads every setting correctly. With every block extracted the
+access time is 11.1 ns (ff_hot) to 14.8 ns (fs_cold), and with 8 uA out of IBIAS at ss_cold it is
+18.3 ns with a wake-up of 795 ns (CI run of commit 283cabc; the rows access_time,
+access_time_low_bias and wake_up_low_bias). The access bench was not run again at the crossings
+for this design.
 
 Characteristics
 ---------------
@@ -217,7 +218,7 @@ Fuse voltage
 An open fuse sits at the clamp ceiling, the highest voltage a fuse sees during a read. The
 fuse_voltage bench reads open (1 GOhm), 1 MOhm, 100 kOhm and 10 kOhm fuses at all three settings,
 with RDEN rising, a row change and intact-to-open and open-to-intact column changes. The limit is
-0.6 V. Figures from the CI run of commit 8c05116:
+0.6 V. Figures from the CI run of commit 283cabc, every block extracted:
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +226,17 @@ with RDEN rising, a row change and intact-to-open and open-to-intact column chan
    * - Case
      - Largest fuse voltage
    * - Five corners, 10 uA
-     - 0.488 to 0.558 V, greatest at ss_cold
+     - 0.490 to 0.559 V, greatest at ss_cold
    * - ss, res high, 1.62 V, 125 C
-     - 0.545 V
+     - 0.546 V
    * - ss, res high, 1.98 V, 125 C, 40 samples
-     - 0.527 to 0.578 V
+     - 0.528 to 0.580 V
    * - ss, res high, 1.98 V, -40 C
-     - 0.585 V; 0.550 to 0.605 V over 40 samples (unmet)
+     - 0.587 V; 0.551 to 0.606 V over 40 samples (unmet)
    * - ss, res high, 1.98 V, 8 uA
-     - 0.507 V at 125 C, 0.544 V at -40 C
+     - 0.508 V at 125 C, 0.545 V at -40 C
    * - ss, res high, 1.98 V, 12 uA
-     - 0.609 V at 125 C, 0.623 V at -40 C (unmet)
+     - 0.610 V at 125 C, 0.624 V at -40 C (unmet)
 
 The ceiling follows the margin-high sense level, so the open fuse is highest where that level is,
 at res high and 1.98 V. It rises with IBIAS, and at 12 uA it is over the limit (What is unmet).
@@ -301,42 +302,122 @@ makes noise in ngspice (``make noise``, commit 682c4c9, extracted core; noise es
 Layout
 ------
 
-The core is drawn by Magic scripts, one a block, from the kit's device generators. Matched devices share
-rows in ABBA order with a dummy at each end, the latch's input pair is a cross-quad, and the poly
-taps are unit segments placed symmetrically about the array centre. Each drawn block passes DRC (KLayout and Magic, 0 errors) and LVS in its
-own configuration.
+The whole macro is drawn. Each of the eight blocks is drawn by its own Magic script from the
+kit's device generators, and layout/efuse_read.tcl places them and joins them with straight,
+script-placed wires. The array sits at the top with its FUSE pins on the top edge, the row driver
+on its left at the array's 11 um row pitch, and the column mux below it at the 6 um column pitch,
+so word lines and bit lines cross the gaps straight on their own metals. The sense core lies
+below the mux. The mux's SNF pin sits straight above the SNF clamp, and SNF and SNR reach the
+clamps on routes of one layer, width, length and count of cuts (wiring resistance note). Signal
+trunks run on metal4 and tracks on metal5, inside a VSS and a VDD ring on metal5. Matched devices
+share rows in ABBA order with a dummy at each end, the latch's input pair is a cross-quad, and
+the poly taps are unit segments placed symmetrically about the array centre.
 
-bias_mirror is drawn with the margin-high centring, and the old centring unit and its switch are
-removed. The splitter diode, the centring sink and the ceiling's tracking copy share one row of 16,
-54 and 14 fingers (w=5 l=1), interleaved about a common centre with a dummy at each end. The
-splitter and centring sources are more fingers of the mirror and cascode rows, Rspl is 44 segments
-of 20 um beside Rclamp (58 tap units), and Cclamp is four MIM units of 22.6 um a side.
-``signoff run signoff/bias_mirror.toml`` in the CI run of commit 8c05116 passes with 0 DRC errors in KLayout
-and Magic and an LVS match, and the extracted i_snf at tt is 108.6 uA, as before the change.
+The macro is 314 x 297 um (93258 um2). Its LEF abstract is written by Magic from the layout
+(``make layout``, build/layout/efuse_read.lef): CLASS BLOCK, every pin on its metal at the edge,
+everything else an obstruction. ``signoff run signoff/efuse_macro.toml`` in the CI run of commit
+283cabc passes with 0 DRC errors in KLayout and Magic, an LVS match of the whole macro against
+ip/efuse_read.spice and its leaves, and the LEF check, and reads the 64-bit pattern right at tt
+on the extraction of the whole macro with the wires between the blocks (64 bits, 524.9 uA).
 
-A first drawing of the centring without the tracking ceiling (commit d2395ff) gave trips up to
-5417 Ohm over 40 samples at ss_cold on the extracted core. Those reads sat on the clamp ceiling
-(failure note on margin-high reads on the ceiling). The margin-high window note has the trips of
-the design at every corner and crossing.
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Metal
+     - Place (um from the lower-left corner)
+   * - FUSE0 to FUSE63
+     - top
+     - metal3, 1.15 um
+     - over their columns, x = 40 + 6c + 4.5, 3.0, 1.5 or 0 for rows 0 to 3 (FUSE16r+c)
+   * - A4, A5
+     - top
+     - metal3
+     - x = 21.4, 23.8
+   * - A0 to A3
+     - right
+     - metal3
+     - y = 206.5, 207.2, 207.9, 208.6
+   * - RDEN, CLK, MARGIN0, MARGIN1
+     - bottom
+     - metal3
+     - x = 13.2, 29.8, 38.4, 41.2
+   * - IBIAS, DOUT
+     - bottom
+     - metal4
+     - x = 106.0, 114.38
+   * - VSS
+     - left
+     - metal5 ring, 3 um
+     - the ring's outer side, x = 0 to 3
+   * - VDD
+     - left
+     - metal4 stub, 3 um, from the inner ring
+     - y = 148.5
+
+Each block passes DRC (KLayout and Magic, 0 errors) and LVS in its own configuration, with its
+row on the block alone. Figures from the CI run of commit 283cabc, extracted (capacitance only).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Area (um2)
-     - Run
+     - Block row
+     - Worst (corner)
    * - bias_mirror
      - 20072
-     - CI run of commit 8c05116
+     - i_snf, 90 to 110 uA
+     - 108.23 uA (ff_hot)
    * - ref_select
      - 4669
-     - CI run of commit 942a892
+     - r_nom, 1700 to 2600 Ohm
+     - 2293.8 Ohm (ss_cold)
    * - preamp
      - 1745
-     - CI run of commit 942a892
+     - gain_low, at least 3
+     - 6.03 (ff_hot)
    * - sense_latch
      - 325
-     - CI run of commit 942a892
+     - t_cq, at most 25 ns
+     - 3.8 ns (ss_cold)
+   * - fuse_array
+     - 4422
+     - bit-line leakage, at most 0.1 uA
+     - 0.0018 uA (ff_hot)
+   * - row_driver
+     - 884
+     - word-line rise into the drawn array, at most 3 ns
+     - 1.18 ns (ss_cold)
+   * - column_mux
+     - 8268
+     - on-resistance against ref_select's replica, within 2%
+     - -0.0011% (ff_hot)
+   * - read_control
+     - 815
+     - CLK to CLKI with the latch, at most 1 ns
+     - 0.35 ns (ss_cold)
+
+bias_mirror is drawn with the margin-high centring. The splitter diode, the centring sink and the
+ceiling's tracking copy share one row of 16, 54 and 14 fingers (w=5 l=1), interleaved about a
+common centre with a dummy at each end. The splitter and centring sources are more fingers of the
+mirror and cascode rows, Rspl is 44 segments of 20 um beside Rclamp (58 tap units), and Cclamp is
+four MIM units of 22.6 um a side. A first drawing of the centring without the tracking ceiling
+(commit d2395ff) gave trips up to 5417 Ohm over 40 samples at ss_cold on the extracted core. Those
+reads sat on the clamp ceiling (failure note on margin-high reads on the ceiling). The
+margin-high window note has the trips of the design at every corner and crossing.
+
+The column mux's row compares devices only, because the extraction has no wire resistance. The
+wiring of both read branches is matched by hand (wiring resistance note): the fuse branch has 1.8
+to 2.6 Ohm more than the reference branch, which moves the normal trip by at most 0.13%. The ends
+of the poly taps are not in any simulation and add about a third to every tap (What is unmet).
+
+.. figure:: layout/efuse_read.png
+
+   The whole macro: the array and its FUSE pins at the top, the row driver on its left, the column
+   mux below it, and the sense core with read_control, the preamp under the latch, ref_select and
+   the bias mirror.
 
 .. figure:: layout/bias_mirror.png
 
@@ -354,6 +435,24 @@ the design at every corner and crossing.
 .. figure:: layout/sense_latch.png
 
    sense_latch: the StrongARM latch with its cross-quad input pair, the SR latch and the output buffer.
+
+.. figure:: layout/fuse_array.png
+
+   fuse_array: 4 x 16 access NMOS with their word lines strapped at both ends, bit lines on
+   metal2 and the fuse tracks on metal3.
+
+.. figure:: layout/row_driver.png
+
+   row_driver: four decoder and driver slices at the array's row pitch, the address inverters above.
+
+.. figure:: layout/column_mux.png
+
+   column_mux: sixteen TG slices at the array's column pitch, the predecode on their right and the
+   common TG below.
+
+.. figure:: layout/read_control.png
+
+   read_control: the enable buffers, the margin decode and the clock gate in one row.
 
 Real-number model
 -----------------
@@ -496,22 +595,26 @@ weak bit's address and each repeat passed; the run took 4.8 CPU-minutes.
 What is unmet
 -------------
 
-In the CI run of commit 5387869 every row of the locked specification is met, and efuse_read
-ended SIGNOFF OPEN (not signed off) on the two project rows below, which are in the pending list;
-the other configurations ended SIGNOFF PASS. The CI run of commit 8c05116 had ended SIGNOFF FAIL
-because one of the 200 trip_margin_high runs (fs_cold, sample 27) aborted in a transient that
-started from a false operating point, with the latch's floating tail at 4391 V; the trip decks now
-give every node 10 TOhm to ground. The project's pending list holds:
+In the CI run of commit 283cabc, with every block drawn and extracted, every row of the locked
+specification is met. efuse_read ended SIGNOFF OPEN (not signed off) on the two fuse-voltage rows
+below, ref_select_drawn ended SIGNOFF OPEN on its one row, and every other configuration, the
+whole macro's among them, ended SIGNOFF PASS. The project's pending list holds:
 
-- the open fuse with 12 uA out of IBIAS at ss, res high, 1.98 V: 0.623 V at -40 C and 0.609 V at
+- the open fuse with 12 uA out of IBIAS at ss, res high, 1.98 V: 0.624 V at -40 C and 0.610 V at
   125 C against 0.6 V. The margin-high sense level of a fuse at the trip follows IBIAS and is
   0.551 V there at 125 C, so the open fuse, which sits above it, cannot stay under 0.6 V with read
   currents that follow IBIAS (margin-high window note).
-- the open fuse over 40 samples at ss, res high, 1.98 V, -40 C: 0.550 to 0.605 V, 4 samples over
+- the open fuse over 40 samples at ss, res high, 1.98 V, -40 C: 0.551 to 0.606 V, 4 samples over
   0.6 V. The ceiling that keeps the 1.62 V margin-high reads off it is 20 to 25 mV higher at
   1.98 V, and VCLAMP's mismatch sigma is 13 to 14 mV.
 - ref_select's own block row at the res-high 125 C crossings, 2623 and 2701 Ohm against its
   2600 Ohm, a block window set for the five corners.
-
+- the 2 kOhm tap as drawn, on Magic's resistance extraction: 2705.5 to 3021.0 Ohm over tt,
+  ss_cold and ff_hot against the block row's 1700 to 2600 Ohm. Every poly segment's ends (a row of
+  licon cuts and about 2 um of plain poly beyond the body) and the links between segments add
+  about a third to every tap, and Rclamp and Rspl are built of the same segments. The kit's
+  resistor model and the capacitance extraction leave them out, so every trip and the clamp
+  ceiling of silicon would sit about a third above the figures here until the segments are sized
+  for their ends (failure note on the reference taps, wiring resistance note).
 
 The 256-bit array with redundancy and a program path is not part of this IP.

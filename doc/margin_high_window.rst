@@ -148,6 +148,79 @@ the mean of the 40 samples. Every figure is on the extracted core of the design.
 Without mismatch the trip spans 3591 to 4444 Ohm at 10 uA, inside the goal window, 3399 Ohm (ff,
 res low, 1.62 V, 125 C) at 12 uA and 4748 Ohm (ss, res high, 1.62 V, 125 C) at 8 uA.
 
+With every block extracted
+--------------------------
+
+With the periphery drawn, every trip deck runs on the extraction of all eight blocks. The samples
+at the locked corners come from the trip_margin_high rows in the CI run of commit 283cabc, and
+those at the crossings from ``make margin-high-crossings`` on the same commit, 40 samples each at
+10 uA. The trips move by at most 22 Ohm against the figures above, and every crossing keeps more
+than 6 sigma to both edges of the window.
+
+.. list-table:: Margin-high trip (Ohm), every block extracted, 40 samples at 10 uA
+   :header-rows: 1
+
+   * - Corner
+     - 40 samples
+     - Sigma
+     - Sigma to 3 and to 5 kOhm
+   * - tt
+     - 3805 to 4079
+     - 65
+     - 14.2 and 16.6
+   * - ss_cold
+     - 4207 to 4543
+     - 80
+     - 16.8 and 8.1
+   * - ff_hot
+     - 3460 to 3673
+     - 53
+     - 10.6 and 27.4
+   * - sf_hot
+     - 3747 to 4059
+     - 68
+     - 13.1 and 16.4
+   * - fs_cold
+     - 3878 to 4211
+     - 75
+     - 13.7 and 13.2
+   * - ss, res high, 1.62 V, 125 C (trip_margin_high_res_high_hot)
+     - 4239 to 4674
+     - 93
+     - 15.2 and 6.3
+   * - ss_cold_high_vdd
+     - 4207 to 4543
+     - 81
+     - 16.5 and 8.1
+   * - ff_hot_low_vdd
+     - 3468 to 3686
+     - 53
+     - 10.8 and 27.2
+   * - ff_res_high
+     - 4153 to 4444
+     - 73
+     - 17.7 and 9.6
+   * - ss_res_low
+     - 3546 to 3813
+     - 62
+     - 10.6 and 21.5
+   * - fs_res_low
+     - 3571 to 3870
+     - 67
+     - 10.4 and 19.4
+   * - ss_res_high_hot
+     - 4239 to 4674
+     - 93
+     - 15.2 and 6.3
+
+In the same CI run the bias ends give 4747.9 Ohm (ss_cold, 8 uA, 125 C) and 3398.5 Ohm (ff_hot,
+12 uA, 1.98 V). The open fuse over 40 samples at ss, res high, 1.98 V spans 0.528 to 0.580 V at
+125 C and 0.551 to 0.606 V at -40 C (4 of 40 over 0.6 V), and with 12 uA it is 0.610 V at 125 C
+and 0.624 V at -40 C. Both fuse-voltage rows stay in signoff/pending.
+
+These figures leave out the ends of the poly segments in the taps, Rclamp and Rspl, which add
+about a third to each and which no simulation sees yet (failure note on the reference taps).
+
 Attempts
 --------
 

@@ -17,9 +17,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIGS = [ROOT / "signoff/efuse_read.limits.toml", ROOT / "signoff/efuse_read.toml"]
 
 # WHAT EACH ROW IS TAKEN ON
-# The read path's benches simulate the drawn core from its extraction and the other blocks from
-# their schematics; signoff words such mixed runs as "schematic" and a run of drawn blocks alone as
-# "configured".
+# The read path's benches simulate every block from its extraction and the DOUT load, a kit cell,
+# from its schematic; signoff words such mixed runs as "schematic" and a run of drawn blocks alone
+# as "configured".
 SOURCES = {
     "model_trip_error": "model against extracted",
     "model_scan": "model",
@@ -28,7 +28,7 @@ SOURCES = {
     "flow_hold_slack": "routed layout",
     "flow_violations": "routed layout",
 }
-NETLISTS = {"schematic": "extracted core", "configured": "extracted core"}
+NETLISTS = {"schematic": "extracted blocks", "configured": "extracted blocks"}
 
 
 class TableError(Exception):

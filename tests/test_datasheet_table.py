@@ -23,7 +23,7 @@ def cells(text, name):
 def test_min_typical_max_of_corners():
     text, _ = datasheet_table.table(ROWS, [("run A", datasheet_table.read_values(CASE))])
     assert cells(text, "trip_normal") == ["at least 1000, at most 4000", "1800", "2000", "2400", "Ohm",
-                                          "extracted core, run A"]
+                                          "extracted blocks, run A"]
 
 
 def test_typical_of_samples_is_their_mean_at_tt():

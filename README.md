@@ -13,10 +13,11 @@ margin-high trip stays near the middle of its 3 to 5 kOhm window while the 4 kOh
 about 44% over the res corners and the temperature range. The clamp ceiling follows the same
 centring. IBIAS may be anywhere from 8 to 12 uA. A PMOS-input preamplifier with cross-coupled diode loads
 amplifies the difference of the two sense nodes and an NMOS-input StrongARM latch decides on the
-rising edge of CLK. The core (bias_mirror, ref_select, preamp and sense_latch) is drawn in Magic
-from the kit's device generators by one script a block in layout/ (bias_mirror.tcl, ref_select.tcl,
-preamp.tcl and sense_latch.tcl, on the procedures of common.tcl), and every row is judged on its
-extraction.
+rising edge of CLK. The whole macro is drawn in Magic from the kit's device generators: one script
+a block in layout/ draws each of the eight blocks on the procedures of common.tcl, and
+layout/efuse_read.tcl places them and joins them with straight, script-placed wires, with every pin
+on the macro's edge and a LEF abstract written from the layout. Every row is judged on the
+blocks' extractions, and the 64-bit read once more on the extraction of the whole macro.
 
 ```
             IBIAS (10 uA sink)                         CLK
@@ -65,9 +66,30 @@ corners and mismatch and the run that made each, the read timing, the curves, th
 the model's parameters and the sequencer's interface, timing and flow results. The table below
 gives each row's worst figure.
 
-The table below predates the margin-high centring and the tracking clamp ceiling. The rows of the
-design as it stands, from the CI run of commit 5387869, are in the datasheet's table of rows, and
-its margin-high trips at every corner and crossing are in the margin-high window note.
+The rows of the design as it stands come from the CI run of commit 283cabc, with all eight blocks
+drawn and simulated from their extractions; they are in the datasheet's table of rows, and the
+margin-high trips at every corner and crossing are in the margin-high window note. The whole macro
+in the same run:
+
+| Configuration | Area (um2) | DRC (KLayout, Magic) | LVS | Row, worst extracted (corner) | Schematic (corner) |
+|---|---|---|---|---|---|
+| efuse_macro (whole macro, LEF check passed) | 93258 (314 x 297 um) | 0, 0 | match | 64-bit read on the whole extraction: 64 bits, 524.9 uA (tt) | 64 bits, 517.0 uA (tt) |
+| fuse_array | 4422 | 0, 0 | match | bit-line leakage 0.0018 uA (ff_hot), at most 0.1 | 0.0022 uA (ff_hot) |
+| row_driver | 884 | 0, 0 | match | word-line rise into the drawn array 1.18 ns (ss_cold), at most 3 | 1.06 ns (ss_cold) |
+| column_mux | 8268 | 0, 0 | match | on-resistance against the replica -0.0011% (ff_hot), within 2% | -0.0013% (ff_hot) |
+| read_control | 815 | 0, 0 | match | CLK to CLKI 0.35 ns (ss_cold), at most 1 | 0.30 ns (ss_cold) |
+| ref_select_drawn (resistance extraction) | 4669 | 0, 0 | match | 2 kOhm tap 3021.0 Ohm (ss_cold), 1700 to 2600: unmet, pending | not run |
+
+The schematic figures come from `signoff sim --schematic` of each block's bench at tt, ss_cold and
+ff_hot, and of the read deck at tt for the macro, on the same commit; the row driver's schematic
+load is the array's schematic without its wire. The two read branches' wiring is matched by hand,
+since the extraction is capacitance only: the fuse branch has 1.8 to 2.6 Ohm more than the
+reference branch, and SNF and SNR between the blocks are 0.04 Ohm apart (wiring resistance note).
+The ends of the poly resistors, which the kit's model leaves out, add about a third to every tap
+and are listed in signoff/pending (failure note on the reference taps).
+
+The table below predates the margin-high centring, the tracking clamp ceiling and the drawn
+periphery.
 
 The extracted figures come from the CI job (`bash .ci/run` in a fresh clone of commit 35f6893 with
 an empty HOME, 8 cores, nothing else running; the CI runs of commits d169b6b and 942a892 gave the same values):
@@ -151,7 +173,16 @@ is signed off. In the CI run of commit 942a892 every configuration in signoff/ e
 In the CI run of commit 5387869, with the margin-high centring, bias_mirror, preamp, ref_select
 and sense_latch ended SIGNOFF PASS and efuse_read ended SIGNOFF OPEN (not signed off) on the two
 unmet fuse-voltage rows that signoff/pending lists, beside ref_select's block row at the crossings
-(60.0 min wall, 430 CPU-min on 8 cores).
+(60.0 min wall, 430 CPU-min on 8 cores). In the CI run of commit 283cabc, with the whole macro
+drawn, efuse_read ended SIGNOFF OPEN on the same two rows, ref_select_drawn ended SIGNOFF OPEN on
+its tap with the resistor ends, and the other nine configurations, efuse_macro among them, ended
+SIGNOFF PASS.
+
+Every deck in bench/ is hand-written. Where a stimulus is long (the address, margin and clock
+sequences of the reading decks and their 64 bench fuses), scripts/write_stimuli.py writes it as an
+include beside the deck (bench/*_stimulus.inc), and `make generate` rewrites them. The tests, the
+model's characterisation and the model bench cut each measurement out of its deck
+(scripts/deck_blocks.py), so they run the deck's own lines.
 
 On a fresh machine, from the project's root:
 
@@ -160,16 +191,25 @@ make setup read     # main job: the 64-bit pattern read at tt
 make setup check    # tests: pytest, then signoff run on every configuration in signoff/
 ```
 
+With the whole macro drawn, the CI run of commit 283cabc took 51.2 min of wall time and 245
+CPU-minutes (user 239.2, system 5.5) on an 8-core machine, with two other `signoff sim` runs of
+two jobs each sharing the machine for its first 38 minutes. Its efuse_read rows took 2514 s and the
+whole macro's read on its extraction 272 s. The read deck at tt takes 68 s of CPU with the
+periphery as schematics, 84 s with every block extracted and about 300 s on the whole macro's
+extraction.
+
 The CI job took 21.4 min of wall time and 112 CPU-minutes (user 108.1, system 4.0) on an 8-core
 machine (fresh clone of commit 942a892 with an empty HOME, nothing else running). Its longest
 single runs are the access searches, about 5 minutes each, and the row scan, 4.8 minutes. Before
 the model, scan and flow benches were added, the job took 50.2 min of wall time and 93 CPU-minutes
 restricted to 2 cores of the same machine (commit 35f6893); it was not timed on 2 cores since.
 
-`make layout` draws the core into build/layout, extracts each drawn block with `signoff extract`
+`make layout` draws the eight blocks into build/layout, extracts each with `signoff extract`
 and merges each transistor's fingers into one multi-finger device (scripts/merge_fingers.py) in
 build/merged, the netlists that signoff/efuse_read.toml simulates; signoff matches them against
-the schematics and against its own extraction's capacitance. `make BENCH CORNER=ss_cold` runs one bench at one
+the schematics and against its own extraction's capacitance. It then draws the whole macro
+(build/layout/efuse_read.gds) and its LEF (build/layout/efuse_read.lef), which
+signoff/efuse_macro.toml checks. `make BENCH CORNER=ss_cold` runs one bench at one
 corner on the extracted core (benches: read, checkerboard, access, fuse_voltage, standby,
 trip_normal, trip_low, trip_high, offset, preamp_gain, column_bbm, row_scan, model); `make rtl` builds
 the sequencer and its tester for row_scan's d_cosim. `make crossings` runs each
@@ -185,12 +225,12 @@ ACCESS_RUN), and `make noise`, which it runs first, gives the figures of the noi
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top efuse_read.spice, which only wires them |
-| layout/ | the Magic scripts that draw bias_mirror, ref_select, preamp and sense_latch, one a block, and common.tcl, the procedures they share |
+| layout/ | the Magic scripts that draw the eight blocks, one a block, efuse_read.tcl, which places them into the whole macro and writes its LEF, and common.tcl, the procedures they share |
 | bench/ | hand-written ngspice decks, one a bench, and beside them the long stimuli that scripts/write_stimuli.py writes (address, margin and clock sequences and the 64 bench fuses, *_stimulus.inc) |
 | scripts/ | the writers of the bench stimuli and of ip/fuse_array.spice, the deck lines and measurement cutter shared by the model and the tests, the extraction's finger merge, and the plot scripts |
 | model/ | the real-number model, its characterisation from block simulations, its trip-search testbench and the model bench |
 | sizing/ | the sizer's schematic and layout stages, its scorer, the layout stage's configuration, and the results of their last runs |
-| signoff/ | the locked limits (copied unchanged), the read path's configuration (kind models), one analog configuration a drawn block, and pending |
+| signoff/ | the locked limits (copied unchanged), the read path's configuration (kind models), one analog configuration a drawn block, the whole macro's (efuse_macro.toml), ref_select on its resistance extraction (ref_select_drawn.toml), and pending |
 | crossings/ | the crossing corners' configuration and the runner of `make crossings` |
 | rtl/ | the scan sequencer, and under rtl/tb/ its Icarus testbenches and their runners |
 | flow/ | the OpenROAD flow's design configuration, SDC and runner |
