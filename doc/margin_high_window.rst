@@ -154,8 +154,10 @@ With every block extracted
 With the periphery drawn, every trip deck runs on the extraction of all eight blocks. The samples
 at the locked corners come from the trip_margin_high rows in the CI run of commit 283cabc, and
 those at the crossings from ``make margin-high-crossings`` on the same commit, 40 samples each at
-10 uA. The trips move by at most 22 Ohm against the figures above, and every crossing keeps more
-than 6 sigma to both edges of the window.
+10 uA. Against the figures above, the ends of the sample ranges move by at most 25 Ohm at the
+locked corners and by at most 65 Ohm at the crossings, whose earlier figures came from trip decks
+without the shunt to ground. Every corner and crossing keeps more than 6 sigma to both edges of
+the window.
 
 .. list-table:: Margin-high trip (Ohm), every block extracted, 40 samples at 10 uA
    :header-rows: 1
