@@ -60,6 +60,7 @@ while bit lt 64
   end
   let bit = bit + 1
 end
+* END OF HIGHEST VOLTAGE ON ANY FUSE
 echo "vfuse_max_v = $&vfuse_max"
 .endc
 .end

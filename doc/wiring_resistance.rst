@@ -214,8 +214,8 @@ Routes between the blocks
 -------------------------
 
 The macro's top level (layout/efuse_read.tcl) adds three parts to the branches. The figures are
-hand calculations from the drawn top level and the cut counts of its GDS (``make layout`` of the
-design with the macro drawn).
+hand calculations from the drawn top level and the cut counts of its GDS (``make layout`` of
+commit 283cabc).
 
 - SNF and SNR run on metal4, 2 um wide and 119.36 um long each along their centre lines, with a
   row of 10 via3 cuts where each leaves its block and a column of 10 via3 cuts on its clamp's pin.

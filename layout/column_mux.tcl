@@ -26,20 +26,6 @@ proc mux_via1 {x y dir1 dir2} {
     }
 }
 
-# Via area (an array of cuts) with both metals run 0.06 um past it on every side
-proc via_area {kind x1 y1 x2 y2} {
-    switch $kind {
-        via1 {set metals {m1 m2}}
-        via2 {set metals {m2 m3}}
-        via3 {set metals {m3 m4}}
-    }
-    rect $kind $x1 $y1 $x2 $y2
-    foreach layer $metals {
-        rect $layer [expr {min($x1, $x2) - 0.06}] [expr {min($y1, $y2) - 0.06}] \
-            [expr {max($x1, $x2) + 0.06}] [expr {max($y1, $y2) + 0.06}]
-    }
-}
-
 # Column of via1 cuts along a vertical source or drain strip
 proc strip_vias {x y1 y2} {
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2

@@ -373,3 +373,19 @@ proc tap_line {type x1 x2 y} {
     paint $diffusion
     rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
 }
+
+# VIA ARRAYS (column_mux, ref_select)
+
+# Via area (an array of cuts) with both metals run 0.06 um past it on every side
+proc via_area {kind x1 y1 x2 y2} {
+    switch $kind {
+        via1 {set metals {m1 m2}}
+        via2 {set metals {m2 m3}}
+        via3 {set metals {m3 m4}}
+    }
+    rect $kind $x1 $y1 $x2 $y2
+    foreach layer $metals {
+        rect $layer [expr {min($x1, $x2) - 0.06}] [expr {min($y1, $y2) - 0.06}] \
+            [expr {max($x1, $x2) + 0.06}] [expr {max($y1, $y2) + 0.06}]
+    }
+}

@@ -97,6 +97,17 @@ proc control_wide_inverter {nname pname x w_n fingers in out x_out} {
     control_output $out $x_out 1
 }
 
+# NAND2 with its first gate at x and its second 1.2 um right, output taken out 2.2 um right
+proc control_nand2 {prefix x w_n w_p out in1 in2} {
+    set x2 [expr {$x + 1.2}]
+    set n1 [control_n X${prefix}N1 $x $w_n $out -]
+    set n2 [control_n X${prefix}N2 $x2 $w_n - VSS]
+    control_bridge $n1 $n2
+    control_join $n1 [control_p X${prefix}P1 $x $w_p VDD $out] $in1
+    control_join $n2 [control_p X${prefix}P2 $x2 $w_p VDD $out] $in2
+    control_output $out [expr {$x + 2.2}]
+}
+
 # Input port: a third-metal riser from the bottom edge onto its channel track
 proc control_input {net x} {
     global level track
@@ -144,12 +155,7 @@ control_wide_inverter XENBN XENBP 12.2 4 4 rden_i ENB 16.8
 
 # CLOCK GATE
 control_input CLK 17.8
-set n1 [control_n XCLKGN1 18.6 2 clk_b -]
-set n2 [control_n XCLKGN2 19.8 2 - VSS]
-control_bridge $n1 $n2
-control_join $n1 [control_p XCLKGP1 18.6 4 VDD clk_b] CLK
-control_join $n2 [control_p XCLKGP2 19.8 4 VDD clk_b] rden_i
-control_output clk_b 20.8
+control_nand2 CLKG 18.6 2 4 clk_b CLK rden_i
 control_wide_inverter XCLKIN XCLKIP 22.0 3 3 clk_b CLKI 25.4
 
 # MARGIN INVERTERS
@@ -202,12 +208,7 @@ set xs [dict get $p_taps eq_p]
 wire m2 0.3 [tcl::mathfunc::min {*}$xs] $u_plane2 [tcl::mathfunc::max {*}$xs] $u_plane2 over
 control_output margin_eq 50.4
 
-set n1 [control_n XNOMN1 51.6 1 nom_b -]
-set n2 [control_n XNOMN2 52.8 1 - VSS]
-control_bridge $n1 $n2
-control_join $n1 [control_p XNOMP1 51.6 1.5 VDD nom_b] rden_i
-control_join $n2 [control_p XNOMP2 52.8 1.5 VDD nom_b] margin_eq
-control_output nom_b 53.8
+control_nand2 NOM 51.6 1 1.5 nom_b rden_i margin_eq
 set n [control_n XSELNOMN 55.0 1 VSS SEL_NOM]
 set p [control_p XSELNOMP 55.0 4 VDD SEL_NOM]
 control_join $n $p nom_b

@@ -63,19 +63,6 @@ proc ref_select_columns {x y nf even_half} {
     }
 }
 
-# Via area (an array of cuts) with both metals run 0.06 um past it on every side
-proc via_area {kind x1 y1 x2 y2} {
-    switch $kind {
-        via1 {set metals {m1 m2}}
-        via2 {set metals {m2 m3}}
-    }
-    rect $kind $x1 $y1 $x2 $y2
-    foreach layer $metals {
-        rect $layer [expr {min($x1, $x2) - 0.06}] [expr {min($y1, $y2) - 0.06}] \
-            [expr {max($x1, $x2) + 0.06}] [expr {max($y1, $y2) + 0.06}]
-    }
-}
-
 load ref_select
 box values 0 0 0 0
 

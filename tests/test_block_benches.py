@@ -205,3 +205,79 @@ def test_column_mux_ron_on_another_column_reads_far_off(tmp_path):
 def test_column_mux_ron_without_the_replica_node_fails(tmp_path):
     with pytest.raises(SimulationFailed):
         ron(tmp_path, column_mux(60), replica(60, 5, 2000, node="other"))
+
+
+# ROW_DRIVER WORD-LINE RISE
+def decoding_driver(ohms):
+    """Each word line switches to VDD through its own resistor when EN is high and A5 A4 name its row."""
+    lines = [".subckt row_driver VDD VSS A4 A5 EN WL0 WL1 WL2 WL3"]
+    for row, ohm in enumerate(ohms):
+        a4 = "v(A4) > 0.9" if row & 1 else "v(A4) < 0.9"
+        a5 = "v(A5) > 0.9" if row & 2 else "v(A5) < 0.9"
+        lines += [f"Bsel{row} drive{row} VSS V = (v(EN) > 0.9 && {a4} && {a5}) ? v(VDD) : 0",
+                  f"Rdrive{row} drive{row} WL{row} {ohm}"]
+    return "\n".join(lines + [".ends"])
+
+
+def capacitive_array(farads=1e-12):
+    """Each word line a plain capacitor; the bit lines and fuse pins only load the bench."""
+    ports = " ".join([f"BL{c}" for c in range(16)] + [f"WL{r}" for r in range(4)] + [f"FUSE{b}" for b in range(64)])
+    lines = [f".subckt fuse_array VSS {ports}"]
+    lines += [f"Cwl{row} WL{row} VSS {farads}" for row in range(4)]
+    lines += [f"Rfuse_pin{bit} FUSE{bit} VSS 1Meg" for bit in range(64)]
+    return "\n".join(lines + [".ends"])
+
+
+def word_line_rise(tmp_path, ohms, array=None):
+    stand_ins = {"row_driver": decoding_driver(ohms), "fuse_array": array or capacitive_array()}
+    return run(tmp_path, "row_driver_rise.sp", stand_ins, ["t_rise_ns"])["t_rise_ns"]
+
+
+def test_word_line_rise_of_an_rc_load(tmp_path):
+    # 10 to 90% of an RC step is RC ln 9: 2.197 ns for 1 kOhm into 1 pF
+    assert word_line_rise(tmp_path, [1e3] * 4) == pytest.approx(2.197, rel=0.02)
+
+
+def test_slowest_word_line_wins_in_either_place(tmp_path):
+    assert word_line_rise(tmp_path, [1e3, 1e3, 1e3, 2e3]) == pytest.approx(4.394, rel=0.02)
+    assert word_line_rise(tmp_path, [2e3, 1e3, 1e3, 1e3]) == pytest.approx(4.394, rel=0.02)
+
+
+def test_word_line_that_never_rises_fails(tmp_path):
+    driver = decoding_driver([1e3] * 4).replace("Rdrive2 drive2 WL2", "Rdrive2 drive2 elsewhere")
+    with pytest.raises(SimulationFailed):
+        run(tmp_path, "row_driver_rise.sp", {"row_driver": driver, "fuse_array": capacitive_array()}, ["t_rise_ns"])
+
+
+# READ_CONTROL CLOCK
+def clock_path(threshold):
+    """CLKI switches when an RC copy of CLK (5 ns) crosses threshold x VDD: at 0.25 the rise takes
+    RC ln(4/3) = 1.44 ns and the fall RC ln 4 = 6.93 ns, at 0.75 the other way round."""
+    return f""".subckt read_control VDD VSS RDEN CLK MARGIN0 MARGIN1 EN ENB CLKI SEL_LO SEL_NOM SEL_HI
+Bcopy copy_in VSS V = v(CLK)
+Rcopy copy_in copy 5k
+Ccopy copy VSS 1p
+Bout CLKI VSS V = v(copy) > {threshold} * v(VDD) ? v(VDD) : 0
+.ends"""
+
+
+IDLE_LATCH = """.subckt sense_latch VDD VSS CLK INP INN DOUT
+Rdout DOUT VSS 1Meg
+.ends"""
+
+
+def clock_delay(tmp_path, threshold):
+    stand_ins = {"read_control": clock_path(threshold), "sense_latch": IDLE_LATCH}
+    return run(tmp_path, "read_control_clock.sp", stand_ins, ["t_clki_ns"])["t_clki_ns"]
+
+
+def test_slower_clock_edge_wins_in_either_direction(tmp_path):
+    # a 0.2 ns ramp into the RC copy lags by half the ramp, so the delay from CLK at half supply stays RC ln 4
+    assert clock_delay(tmp_path, 0.25) == pytest.approx(6.93, abs=0.1)
+    assert clock_delay(tmp_path, 0.75) == pytest.approx(6.93, abs=0.1)
+
+
+def test_clock_that_never_reaches_clki_fails(tmp_path):
+    stand_ins = {"read_control": clock_path(0.25).replace("Bout CLKI", "Bout elsewhere"), "sense_latch": IDLE_LATCH}
+    with pytest.raises(SimulationFailed):
+        run(tmp_path, "read_control_clock.sp", stand_ins, ["t_clki_ns"])

@@ -23,5 +23,5 @@ the top pad of the segment nearest its access NMOS (the H and N chains now start
 right-hand end, with the same links). The hand calculation now gives 3.98, 4.09 and 4.17 Ohm,
 0.8 to 1.6 Ohm under the fuse branch, and Magic's resistance extraction of a scratch run confirms
 the fall of each tap to within 0.1 Ohm. The block keeps its devices, pins and outline. Its row reads the same before and after
-(``signoff run signoff/ref_select.toml``, extracted with capacitance only: 2081.72 Ohm at tt,
+(``signoff run signoff/ref_select.toml`` on commit 35f96e8 and on its parent, extracted with capacitance only: 2081.72 Ohm at tt,
 2293.81 at ss_cold, 1986.25 at ff_hot), because it does not see wiring resistance.

@@ -4,8 +4,9 @@ Reference taps a third above their simulated value
 Seen when the reference branch's wiring was worked out by hand for the drawn macro (wiring
 resistance note) and checked against Magic's resistance extraction of ref_select. The 2 kOhm tap
 reads 2802.7 Ohm at tt, 3021.0 at ss_cold and 2705.5 at ff_hot from SNR with its switches
-(``signoff run signoff/ref_select_drawn.toml``), against 2081.7, 2293.8 and 1986.3 Ohm on the
-capacitance extraction that every row of the read path simulates.
+(signoff/ref_select_drawn.toml in the CI run of commit 283cabc, resistance extraction), against
+2081.7, 2293.8 and 1986.3 Ohm on the capacitance extraction that every row of the read path
+simulates (signoff/ref_select.toml, same run).
 
 Cause. Each tap is a chain of unit segments of sky130_fd_pr__res_generic_po, and the kit's model
 (rp1 times l over w) covers only the body under the resistor marker, which is what LVS extracts.

@@ -194,9 +194,10 @@ make setup check    # tests: pytest, then signoff run on every configuration in 
 With the whole macro drawn, the CI run of commit 283cabc took 51.2 min of wall time and 245
 CPU-minutes (user 239.2, system 5.5) on an 8-core machine, with two other `signoff sim` runs of
 two jobs each sharing the machine for its first 38 minutes. Its efuse_read rows took 2514 s and the
-whole macro's read on its extraction 272 s. The read deck at tt takes 68 s of CPU with the
-periphery as schematics, 84 s with every block extracted and about 300 s on the whole macro's
-extraction.
+whole macro's read on its extraction 272 s. The read deck at tt, run alone by ngspice on this
+machine from the decks that signoff wrote, took 67.8 s of CPU with the periphery as schematics
+(commit 7417422) and 83.8 s with every block extracted (commit 74fafd4); on the whole macro's
+extraction it took 304 s of wall (signoff run of signoff/efuse_macro.toml on commit 6ff5fcb).
 
 The CI job took 21.4 min of wall time and 112 CPU-minutes (user 108.1, system 4.0) on an 8-core
 machine (fresh clone of commit 942a892 with an empty HOME, nothing else running). Its longest
