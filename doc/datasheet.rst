@@ -34,7 +34,8 @@ Pins
      - 1.62 to 1.98 V
    * - IBIAS
      - input
-     - 10 uA drawn out of the pin while RDEN is high, none in standby
+     - 8 to 12 uA (10 uA typical) drawn out of the pin while RDEN is high, down to the pin
+       voltage under Operating conditions; the sink off and the pin left open while RDEN is low
    * - RDEN
      - input
      - 1 powers the read path, 0 is standby (no bias current, word lines low)
@@ -49,7 +50,8 @@ Pins
      - 00 and 11 normal (2 kOhm), 01 margin-low (500 Ohm), 10 margin-high (4 kOhm)
    * - DOUT
      - output
-     - 1 = blown, valid t_CQ after the rising CLK edge and held until the next one
+     - 1 = blown, valid t_CQ after the rising CLK edge and held only until the next rising
+       edge, so it is captured before that edge
    * - FUSE[63:0]
      - analog
      - top terminal of each fuse, whose other terminal is VSS
@@ -77,6 +79,10 @@ Operating conditions
      - 8
      - 10
      - 12
+   * - IBIAS pin voltage down to which the sink delivers that current (V)
+     - 0.31
+     -
+     -
    * - Intact fuse (Ohm)
      - 50
      -
@@ -95,6 +101,17 @@ sky130_fd_sc_hd inverter. Offsets are untrimmed. The read currents and the clamp
 IBIAS. The trip, gain and first-read rows hold from 8 to 12 uA, and the fuse voltage does not at
 12 uA (What is unmet).
 
+While reading, the IBIAS pin sits about one VSG of the mirror's input PMOS below VDD, and lowest at
+ss_cold: 0.35, 0.33 and 0.31 V there with 8, 10 and 12 uA. With 12 uA it sits at 0.37 V at fs_cold,
+0.49 V at sf_hot and 0.59 V at tt, and with 8 uA at 0.96 V at ff_hot (these three corners were run
+with 12 uA only, ff_hot with 8 uA only). The figures come from the standby bench's decks as
+``signoff sim signoff/efuse_read.toml standby --schematic`` wrote them on commit dd44370, run again
+by ngspice with signoff's start-up file and v(IBIAS) read 40 ns after the rising CLK edge of their
+read (schematic). The sink must deliver its 8 to 12 uA down to 0.31 V. A sink that sags there gives
+the macro less than 8 uA, and the margin-high trip rises as IBIAS falls (margin-high window note),
+so it can leave its window. While RDEN is low the sink must be off and the pin left open (Supply
+current).
+
 Read timing
 -----------
 
@@ -109,10 +126,11 @@ Read timing
    DOUT    XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX===== bit n ==========X== bit n+1
 
 The first rising CLK edge must come at least t_EN after RDEN rises. A margin-high read needs the
-longer t_EN, because the clamp gate charges its 8 pF through the replica stack and the
+longer t_EN, because the clamp gate charges its 4 pF through the replica stack and the
 margin-high reference sits close to the clamp ceiling until it has settled. A and MARGIN change while
 CLK is low and are stable t_AS before it rises. DOUT is valid t_CQ after the rising edge and is
-held through the low phase, until at least the least t_CQ after the next rising edge.
+held through the low phase only until the next rising edge, which can change it at once, so a
+receiver captures DOUT before that edge.
 
 .. list-table::
    :header-rows: 1
@@ -129,40 +147,47 @@ held through the low phase, until at least the least t_CQ after the next rising 
      - ns
      - the wake_up row, 634 to 712 ns over the corners, 795 ns at ss_cold with 8 uA, budgeted at 1 us; CI run of commit 8c05116
    * - t_EN for a margin-high read
-     - 4000
+     - 3000
      -
      - ns
      - the wake_up_clamp_gate rows, VCLAMP settled in 1464 ns at ss_cold and 1894 ns at ss, res high, 1.62 V, 125 C (CI run of commit 8c05116, extracted core), and 2180 ns there with 8 uA (signoff sim of first_read, extracted core, design of commit 8c05116)
-   * - t_AS, address and MARGIN stable before CLK rises
+   * - t_AS, address and MARGIN stable before CLK rises, normal reads
      - 10.4
      -
      - ns
      - the setup at the least access time of ss_cold, the greatest over the corners (4.8 to 10.4 ns); CI run of commit 942a892
-   * - t_CQ, CLK rising to valid DOUT
+   * - t_CQ, CLK rising to valid DOUT, normal reads
      -
      - 7.5
      - ns
      - the greatest clock-to-DOUT at the least access time's clock placement over the corners (2.8 to 7.5 ns), not at ss_cold; CI run of commit 942a892
-   * - Access, address change to valid DOUT
+   * - Access, address change to valid DOUT, normal reads
      -
      - 13.2
      - ns
      - the access_time row, 11.1 ns at ff_hot to 13.2 ns at ss_cold; CI run of commit 942a892
-   * - DOUT hold after the next rising CLK edge
-     - 2.8
-     -
-     - ns
-     - the least t_CQ of the access runs, at ss_cold (13.2 ns access less its 10.4 ns setup); CI run of commit 942a892
 
 The access time is the least address-to-valid-DOUT time over the clock placements tried, so t_AS
 and t_CQ are those of that placement. The t_AS and t_CQ limits come from different corners of the
 same run, the 10.4 ns setup from ss_cold and the 7.5 ns clock-to-DOUT from another corner, so their
-sum of 17.9 ns is longer than any corner's access time. Every 10 MHz bench changes the address
-35 ns before the rising edge and reads every setting correctly. With every block extracted the
-access time is 11.1 ns (ff_hot) to 14.8 ns (fs_cold), and with 8 uA out of IBIAS at ss_cold it is
+sum of 17.9 ns is longer than any corner's access time. With every block extracted the access
+time is 11.1 ns (ff_hot) to 14.8 ns (fs_cold), and with 8 uA out of IBIAS at ss_cold it is
 18.3 ns with a wake-up of 795 ns (CI run of commit 283cabc; the rows access_time,
 access_time_low_bias and wake_up_low_bias). The access bench was not run again at the crossings
 for this design.
+
+These figures hold for normal reads (MARGIN 00 or 11). The access bench also times margin-low reads
+and one margin-high read of a blown fuse, but that read follows a normal read, where SNR rises
+together with SNF. With MARGIN held at 10, a read of a blown fuse right after a read of an intact
+one needs SNF to climb from the intact level to the high reference level on the branch current
+alone, which is slower than any normal read: with the 10.4 ns of setup above it reads wrong at all
+five corners (a read of the extracted macro with a checkerboard of 200 Ohm and 10 kOhm fuses,
+outside the project's benches), and it needs more setup, and a longer access, than this table
+gives. No bench of this design times that read, so the table gives no setup or access time for it.
+The scan sequencer places the address 40 ns before each strobe, and its margin-high scans in the
+row_scan bench, which make such reads, read right at tt (CI run of commit 283cabc); they were not
+run at the other corners. Every 10 MHz bench changes the address 35 ns before the rising edge and
+reads right in the sequence it makes.
 
 Characteristics
 ---------------
@@ -185,8 +210,14 @@ sequencer after the stock OpenROAD flow.
 
 .. include:: datasheet_rows.rst
 
-Every row is met. The two stretch rows, access at most 20 ns and standby at most 1 uA at the fast
-corner and 125 C, are met too.
+Every row of the specification is met in simulation, on the kit's resistor model, which leaves out
+the ends of the poly segments; with those ends (What is unmet) the margin-high trip is not shown
+inside its window. Of the project's rows, the two fuse-voltage rows over 0.6 V in the table are
+unmet (What is unmet). Both stretch rows are missed, though their benches meet them.
+access_time_fast (at most 20 ns) is missed by a margin-high read of a blown fuse right after an
+intact one, which no bench times and which needs more setup than any read in the table (Read
+timing). standby_current (at most 1 uA at the fast corner and 125 C) is met only with the IBIAS
+sink off while RDEN is low, and is missed with a sink left on (Supply current).
 
 Supply current
 --------------
@@ -203,14 +234,16 @@ Supply current
      - 497.9 uA
      - 600 uA
      - supply_current row, CI run of commit 942a892
-   * - Standby (RDEN low), ff_hot (ff, 1.98 V, 125 C)
+   * - Standby (RDEN low, IBIAS sink off), ff_hot (ff, 1.98 V, 125 C)
      - 0.867 uA
      - 1 uA (stretch)
      - standby_current row, CI run of commit 942a892
 
 The read current is set by the two 200 uA mirror branches, the 10 uA bias and the preamp. The
 sequencer is not in it. Standby is leakage alone, and is taken from a transient 1 us after RDEN
-falls.
+falls. The standby bench turns its IBIAS sink off as RDEN falls, and the figure holds only so:
+the sink must be off, with the pin left open, while RDEN is low. A sink left on holds the pin
+near VSS, and standby then misses the 1 uA stretch limit at ff_hot.
 
 Fuse voltage
 ------------
@@ -275,8 +308,8 @@ Curves
 
 .. figure:: plots/access_time.png
 
-   Access time over the five corners (CI run of commit d169b6b, extracted core; the CI run of
-   commit 942a892 gave the same values).
+   Access time of the access bench's reads over the five corners (CI run of commit d169b6b,
+   extracted core; the CI run of commit 942a892 gave the same values).
 
 .. figure:: plots/preamp_transfer.png
 
@@ -546,13 +579,16 @@ clock with a synchronous reset.
      - output
      - scan running, scan ended, every address as expected, first failing address
 
-After start, RDEN rises with address 0 and the first strobe comes 104 cycles (1.04 us) later.
-Each read places the address, raises the strobe 4 cycles (40 ns) later and samples DOUT 2 cycles
-(20 ns) after the rising strobe, so a read takes 60 ns and a scan 4.84 us. The margins are
-266 ns over the 774 ns wake-up, 27 ns over the 13.2 ns access time and 12.5 ns over the 7.5 ns
-t_CQ of the access runs (CI run of commit 942a892). A production test repeats each failing scan
-with the reported bit's expected value inverted. That repeat must pass, which shows that no other
-bit fails.
+After start, RDEN rises with address 0 and the first strobe comes 104 cycles (1.04 us) later,
+304 cycles (3.04 us) before a margin-high scan. Each read places the address, raises the strobe
+4 cycles (40 ns) later and samples DOUT 2 cycles (20 ns) after the rising strobe, so a read takes
+60 ns and a scan at normal or margin-low 4.84 us. The first strobe comes 266 ns after the 774 ns
+wake-up of the CI run of commit 942a892, and before a margin-high scan 40 ns after the 3 us
+margin-high t_EN. The 40 ns of setup is more than any read that the access bench times needs
+(Read timing). A margin-high scan also reads blown fuses right after intact ones, which that
+bench does not time; the row_scan bench reads them right with this setup at tt, and no other
+corner was run. A production test repeats each failing scan with the reported bit's expected
+value inverted. That repeat must pass, which shows that no other bit fails.
 
 .. list-table::
    :header-rows: 1
@@ -596,9 +632,20 @@ What is unmet
 -------------
 
 In the CI run of commit 283cabc, with every block drawn and extracted, every row of the locked
-specification is met. efuse_read ended SIGNOFF OPEN (not signed off) on the two fuse-voltage rows
-below, ref_select_drawn ended SIGNOFF OPEN on its one row, and every other configuration, the
-whole macro's among them, ended SIGNOFF PASS. The project's pending list holds:
+specification is met in simulation, on the kit's resistor model, which leaves out the ends of the
+poly segments. With those ends (the last item below) the margin-high trip is not shown inside its
+3 to 5 kOhm window. The two stretch rows are missed in reads and in a standby that their benches do
+not make (the first two items). efuse_read ended SIGNOFF OPEN (not signed off) on the two
+fuse-voltage rows below, ref_select_drawn ended SIGNOFF OPEN on its one row, and every other
+configuration, the whole macro's among them, ended SIGNOFF PASS. The project's pending list holds:
+
+- access_time_fast (stretch, at most 20 ns): a margin-high read of a blown fuse right after an
+  intact one, with MARGIN held at 10, reads wrong with the 10.4 ns t_AS and needs more setup and a
+  longer access than any read that the access bench times. That bench makes no such read, so no
+  run of this design gives its access time (Read timing).
+- standby_current (stretch, at most 1 uA at ff_hot): met only with the IBIAS sink off while RDEN
+  is low, as the standby bench has it. A sink left on holds the pin near VSS, and standby then
+  misses the limit; no bench of this design runs that case (Supply current).
 
 - the open fuse with 12 uA out of IBIAS at ss, res high, 1.98 V: 0.624 V at -40 C and 0.610 V at
   125 C against 0.6 V. The margin-high sense level of a fuse at the trip follows IBIAS and is

@@ -344,6 +344,12 @@ included. The table has the same columns as the one above.
        and the sources are mirror fingers. bias_mirror passes DRC and LVS, with i_snf 108.565 uA at
        tt before and after (extracted) and its area from 15483 to 21622 um2.
      - datasheet; signoff/bias_mirror.toml
+   * - B7
+     - Datasheet: timing from the access bench's reads alone, a DOUT hold, 4 us and 8 pF for
+       margin-high t_EN, standby's sink, the IBIAS pin voltage, rows met without poly ends.
+     - wrong published figures
+     - Corrected; stretch rows missed.
+     - datasheet; signoff/pending
 
 The drawn macro
 ---------------

@@ -48,7 +48,9 @@ T_EN_HIGH 300       3 us   the same before a margin-high scan, whose first strob
                            3.04 us after rden, against the 3 us margin-high t_EN (clamp gate
                            settled in at most 2180 ns, first_read bench, extracted core)
 T_AS      4         40 ns  address to rising strobe, against an access time of at most
-                           13.2 ns; every 10 MHz deck reads with 35 ns
+                           13.2 ns for normal reads; every 10 MHz deck reads with 35 ns.
+                           A margin-high read of a blown fuse right after an intact one
+                           is slower and is not timed; row_scan reads it right at tt
 T_CQ      2         20 ns  rising strobe to the dout sample, against a latch t_CQ of at most
                            3.8 ns
 ========= ========= ====== ==================================================================

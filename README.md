@@ -48,18 +48,31 @@ blocks' extractions, and the 64-bit read once more on the extraction of the whol
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IBIAS | input | 10 uA drawn out of the pin while RDEN is high |
+| IBIAS | input | 8 to 12 uA drawn out of the pin while RDEN is high, delivered down to 0.31 V at the pin; the sink off and the pin open while RDEN is low |
 | RDEN | input | 1 powers the read path, 0 is standby |
 | CLK | input | rising edge evaluates, low resets the latch |
 | A[5:0] | input | bit = 16 x A[5:4] + A[3:0] |
 | MARGIN[1:0] | input | 00 and 11 normal, 01 margin-low, 10 margin-high |
-| DOUT | output | 1 = blown, valid t_CQ after the CLK rising edge and held until the next one |
+| DOUT | output | 1 = blown, valid t_CQ after the CLK rising edge and held only until the next rising edge, so it is captured before that edge |
 | FUSE[63:0] | analog | top terminal of each fuse, the other terminal is VSS |
 
-The first read must come at least t_EN = 1 us after RDEN rises. The address and MARGIN change
-while CLK is low.
+The first read must come at least t_EN = 1 us after RDEN rises, and 3 us before a margin-high
+read. The address and MARGIN change while CLK is low. The datasheet's read timing (t_AS, t_CQ and
+the access time) holds for normal reads; a margin-high read of a blown fuse right after an intact
+one, with MARGIN held, needs more setup than it gives. While reading, the IBIAS pin sits lowest at
+ss_cold, at 0.31 V with 12 uA (schematic: the standby bench's decks as `signoff sim --schematic`
+wrote them on commit dd44370, rerun with v(IBIAS) saved; datasheet, Operating conditions), and the
+sink must deliver its current down to that voltage. The standby figure holds only with the sink off
+while RDEN is low; with a sink left on, standby misses its 1 uA stretch limit.
 
 ## Results
+
+Every row of the specification is met in simulation, on the kit's resistor model, which leaves out
+the ends of the poly segments; with those ends (pending, below) the margin-high trip is not shown
+inside its 3 to 5 kOhm window. Both stretch rows are missed, though their benches meet them:
+access_time_fast by a margin-high read of a blown fuse right after an intact one, which the access
+bench does not time, and standby_current with an IBIAS sink left on while RDEN is low. Both are
+listed in signoff/pending.
 
 The datasheet under doc/ holds every row with its least, typical and greatest figure over the
 corners and mismatch and the run that made each, the read timing, the curves, the noise estimate,
@@ -116,10 +129,10 @@ at tt.
 | trip_margin_high | at least 3000, at most 5000 Ohm | 3152.4 Ohm (fs_cold sample 40); 3152.4 to 3997.4 | 3107.3 Ohm (fs_cold sample 30) | met |
 | offset_sigma | at most 3 mV | 1.7847 mV (ff_hot, sigma of 40 samples); 1.6061 to 1.7847 | 1.8659 mV (ff_hot, sigma of 40 samples) | met |
 | access_time | at most 40 ns | 13.213 ns (ss_cold); 11.12 to 13.213 | 11.543 ns (ss_cold) | met |
-| access_time_fast | at most 20 ns | 13.213 ns (ss_cold); 11.12 to 13.213 | 11.543 ns (ss_cold) | met (stretch) |
+| access_time_fast | at most 20 ns | 13.213 ns (ss_cold); 11.12 to 13.213 | 11.543 ns (ss_cold) | missed (stretch): the bench's reads meet it; a margin-high read of a blown fuse right after an intact one does not |
 | fuse_voltage | at most 0.6 V | 0.50914 V (sf_hot); 0.42624 to 0.50914 | 0.50998 V (sf_hot) | met |
 | supply_current | at most 600 uA | 497.85 uA (tt); 497.85 to 497.85 | 496.53 uA (tt) | met |
-| standby_current | at most 1 uA | 0.86688 uA (ff_hot); 0.86688 to 0.86688 | 0.86574 uA (ff_hot) | met (stretch) |
+| standby_current | at most 1 uA | 0.86688 uA (ff_hot); 0.86688 to 0.86688 | 0.86574 uA (ff_hot) | missed (stretch): met with the IBIAS sink off while RDEN is low, as benched; missed with a sink left on |
 | model_trip_error | at most 10 % | 0.282 % (tt), model against the extracted core | | met |
 | model_scan | at least 4 checks | 4 checks (tt), model | | met |
 | row_scan | at least 4 checks | 4 checks (tt) | | met |
@@ -144,7 +157,8 @@ at tt.
 | preamp: gain_low (block) | at least 3 V/V | 6.0347 V/V (ff_hot); 6.0347 to 10.229 | 6.0267 V/V (ff_hot) | met |
 | sense_latch: t_cq (block) | at most 25 ns | 3.8 ns (ss_cold); 3.25 to 3.8 | 2.65 ns (ss_cold) | met |
 
-Two project rows are unmet and listed in signoff/pending with their attempts: the open fuse with
+Two project rows are unmet and listed in signoff/pending with their attempts, beside the two
+stretch rows above: the open fuse with
 12 uA out of IBIAS at ss, res high, 1.98 V (0.623 V at -40 C), and the open fuse over 40 mismatch
 samples at ss, res high, 1.98 V, -40 C (up to 0.605 V). The CI run of commit 8c05116 ended SIGNOFF
 FAIL, because one trip_margin_high transient at fs_cold (sample 27) aborted with a timestep too
