@@ -101,16 +101,17 @@ sky130_fd_sc_hd inverter. Offsets are untrimmed. The read currents and the clamp
 IBIAS. The trip, gain and first-read rows hold from 8 to 12 uA, and the fuse voltage does not at
 12 uA (What is unmet).
 
-While reading, the IBIAS pin sits about one VSG of the mirror's input PMOS below VDD, and lowest at
-ss_cold: 0.35, 0.33 and 0.31 V there with 8, 10 and 12 uA. With 12 uA it sits at 0.37 V at fs_cold,
-0.49 V at sf_hot and 0.59 V at tt, and with 8 uA at 0.96 V at ff_hot (these three corners were run
-with 12 uA only, ff_hot with 8 uA only). The figures come from the standby bench's decks as
-``signoff sim signoff/efuse_read.toml standby --schematic`` wrote them on commit dd44370, run again
-by ngspice with signoff's start-up file and v(IBIAS) read 40 ns after the rising CLK edge of their
-read (schematic). The sink must deliver its 8 to 12 uA down to 0.31 V. A sink that sags there gives
-the macro less than 8 uA, and the margin-high trip rises as IBIAS falls (margin-high window note),
-so it can leave its window. While RDEN is low the sink must be off and the pin left open (Supply
-current).
+While reading, the IBIAS pin sits about one VSG of the mirror's input PMOS below VDD. With 12 uA,
+where it sits lowest, it is at 0.31 V at ss_cold, 0.37 V at fs_cold, 0.49 V at sf_hot, 0.59 V at tt
+and 0.91 V at ff_hot; at ss_cold it is 0.33 V with 10 uA and 0.35 V with 8 uA, and at ff_hot 0.96 V
+with 8 uA (the other corners were not run at 8 or 10 uA). The figures come from the standby bench's
+decks as ``signoff sim signoff/efuse_read.toml standby --schematic --corner C --at ibias=I`` wrote
+them on commit dd44370, run again by ngspice with signoff's start-up file and two lines added,
+``v(ibias)`` in the ``.save`` line and ``meas tran v_ibias_read find v(ibias) at=1.05u``, 40 ns
+after the rising CLK edge of the deck's read (schematic; these added lines are not in the committed
+bench). The sink must deliver its 8 to 12 uA down to 0.31 V. A sink that sags there gives the macro
+less than 8 uA, and the margin-high trip rises as IBIAS falls (margin-high window note), so it can
+leave its window. While RDEN is low the sink must be off and the pin left open (Supply current).
 
 Read timing
 -----------
